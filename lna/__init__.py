@@ -1,0 +1,1 @@
+"""Measurement code for the UWB LNA testbenches and the behavioural model."""

@@ -1,0 +1,197 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -400 0 0 {name=p1 lab=IREF}
+C {iopin.sym} -400 -360 0 0 {name=p2 lab=VCC}
+C {opin.sym} -400 -320 0 0 {name=p3 lab=VCCA}
+C {opin.sym} -400 -280 0 0 {name=p4 lab=VB1}
+C {opin.sym} -400 -240 0 0 {name=p5 lab=VCAS1}
+C {opin.sym} -400 -200 0 0 {name=p6 lab=VB2}
+C {opin.sym} -400 -160 0 0 {name=p7 lab=VCAS2}
+C {iopin.sym} -400 -120 0 0 {name=p8 lab=IDET}
+C {iopin.sym} -400 -80 0 0 {name=p9 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=MH l=0.45u w=1200u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=180p ad=180p ps=612u pd=612u}
+C {lab_pin.sym} 20 -630 0 0 {name=l10 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} -20 -600 0 0 {name=l11 sig_type=std_logic lab=HG}
+C {lab_pin.sym} 20 -570 0 0 {name=l12 sig_type=std_logic lab=VCCA}
+C {lab_pin.sym} 20 -600 0 0 {name=l13 sig_type=std_logic lab=VCC}
+T {header, 6 ohm on: the core has no supply without IREF} 40 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 -400 0 0 {name=MG l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.2p ad=1.2p ps=4.6u pd=4.6u}
+C {lab_pin.sym} -180 -430 0 0 {name=l14 sig_type=std_logic lab=HG}
+C {lab_pin.sym} -220 -400 0 0 {name=l15 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} -180 -370 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -180 -400 0 0 {name=l17 sig_type=std_logic lab=VSS}
+T {on while IREF flows} -160 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -200 -650 0 0 {name=RG w=0.5e-6 l=192.038e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -200 -680 0 0 {name=l18 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} -200 -620 0 0 {name=l19 sig_type=std_logic lab=HG}
+T {100 k gate pull-up} -160 -670 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 -400 0 0 {name=CDEC model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 -430 0 0 {name=l20 sig_type=std_logic lab=VCCA}
+C {lab_pin.sym} 200 -370 0 0 {name=l21 sig_type=std_logic lab=VSS}
+T {15 pF core decoupling} 240 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RS w=1e-6 l=18.962e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -130 0 0 {name=l22 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 0 -70 0 0 {name=l23 sig_type=std_logic lab=NA}
+T {lifts the IREF pin above the NMOS threshold} 40 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 100 0 0 {name=QA model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 70 0 0 {name=l24 sig_type=std_logic lab=NA}
+C {lab_pin.sym} -20 100 0 0 {name=l25 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 20 130 0 0 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 100 0 0 {name=l27 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 300 100 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 320 70 0 0 {name=l28 sig_type=std_logic lab=WB}
+C {lab_pin.sym} 280 100 0 0 {name=l29 sig_type=std_logic lab=NA}
+C {lab_pin.sym} 320 130 0 0 {name=l30 sig_type=std_logic lab=EW}
+C {lab_pin.sym} 320 100 0 0 {name=l31 sig_type=std_logic lab=VSS}
+T {Widlar, 8:1 area: PTAT copy of IREF} 340 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=RW w=2e-6 l=10.808e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 270 0 0 {name=l32 sig_type=std_logic lab=EW}
+C {lab_pin.sym} 300 330 0 0 {name=l33 sig_type=std_logic lab=VSS}
+T {1.44 k rppd: rsil TC would cancel the PTAT slope} 340 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 -150 0 0 {name=RDW w=1e-6 l=38.192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 -180 0 0 {name=l34 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 300 -120 0 0 {name=l35 sig_type=std_logic lab=WB}
+T {10 k drop keeps QB under 1.3 V} 340 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=MP0 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3p ad=3p ps=10.6u pd=10.6u}
+C {lab_pin.sym} 620 -430 0 0 {name=l36 sig_type=std_logic lab=VCCA}
+C {lab_pin.sym} 580 -400 0 0 {name=l37 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 620 -370 0 0 {name=l38 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 620 -400 0 0 {name=l39 sig_type=std_logic lab=VCCA}
+T {mirror unit} 640 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -400 0 0 {name=MP1A l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3p ad=3p ps=10.6u pd=10.6u}
+C {lab_pin.sym} 820 -430 0 0 {name=l40 sig_type=std_logic lab=VCCA}
+C {lab_pin.sym} 780 -400 0 0 {name=l41 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 820 -370 0 0 {name=l42 sig_type=std_logic lab=NREF1}
+C {lab_pin.sym} 820 -400 0 0 {name=l43 sig_type=std_logic lab=VCCA}
+T {two units to stage 1 replica} 840 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -400 0 0 {name=MP1B l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3p ad=3p ps=10.6u pd=10.6u}
+C {lab_pin.sym} 1020 -430 0 0 {name=l44 sig_type=std_logic lab=VCCA}
+C {lab_pin.sym} 980 -400 0 0 {name=l45 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1020 -370 0 0 {name=l46 sig_type=std_logic lab=NREF1}
+C {lab_pin.sym} 1020 -400 0 0 {name=l47 sig_type=std_logic lab=VCCA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -400 0 0 {name=MP2 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3p ad=3p ps=10.6u pd=10.6u}
+C {lab_pin.sym} 1220 -430 0 0 {name=l48 sig_type=std_logic lab=VCCA}
+C {lab_pin.sym} 1180 -400 0 0 {name=l49 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1220 -370 0 0 {name=l50 sig_type=std_logic lab=VB2}
+C {lab_pin.sym} 1220 -400 0 0 {name=l51 sig_type=std_logic lab=VCCA}
+T {one unit to stage 2 replica} 1240 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 -150 0 0 {name=RDROP1 w=1e-6 l=18.962e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -180 0 0 {name=l52 sig_type=std_logic lab=NREF1}
+C {lab_pin.sym} 800 -120 0 0 {name=l53 sig_type=std_logic lab=CR1}
+T {5 k drop splits the replica stack} 840 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 800 100 0 0 {name=QR1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 820 70 0 0 {name=l54 sig_type=std_logic lab=CR1}
+C {lab_pin.sym} 780 100 0 0 {name=l55 sig_type=std_logic lab=BR1}
+C {lab_pin.sym} 820 130 0 0 {name=l56 sig_type=std_logic lab=ER1}
+C {lab_pin.sym} 820 100 0 0 {name=l57 sig_type=std_logic lab=VSS}
+T {replica of Q1 at lower density} 840 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 800 300 0 0 {name=RR1 w=1e-6 l=29.429e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 270 0 0 {name=l58 sig_type=std_logic lab=ER1}
+C {lab_pin.sym} 800 330 0 0 {name=l59 sig_type=std_logic lab=VSS}
+T {215 ohm rsil tracks RE1} 840 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 150 0 0 {name=RCOMP1 w=0.5e-6 l=134.346e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 120 0 0 {name=l60 sig_type=std_logic lab=VB1}
+C {lab_pin.sym} 600 180 0 0 {name=l61 sig_type=std_logic lab=BR1}
+T {70 k copies the drop of RB1 at 1/28 the base current} 640 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1100 100 0 0 {name=QH1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1120 70 0 0 {name=l62 sig_type=std_logic lab=CH1}
+C {lab_pin.sym} 1080 100 0 0 {name=l63 sig_type=std_logic lab=NREF1}
+C {lab_pin.sym} 1120 130 0 0 {name=l64 sig_type=std_logic lab=VB1}
+C {lab_pin.sym} 1120 100 0 0 {name=l65 sig_type=std_logic lab=VSS}
+T {beta helper} 1140 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 -150 0 0 {name=RH1 w=0.5e-6 l=63.192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 -180 0 0 {name=l66 sig_type=std_logic lab=VCCA}
+C {lab_pin.sym} 1100 -120 0 0 {name=l67 sig_type=std_logic lab=CH1}
+T {33 k keeps QH1 under 1.3 V} 1140 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 350 0 0 {name=RBL1 w=0.5e-6 l=76.654e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 320 0 0 {name=l68 sig_type=std_logic lab=VB1}
+C {lab_pin.sym} 1100 380 0 0 {name=l69 sig_type=std_logic lab=VSS}
+T {20 uA bleed} 1140 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 -150 0 0 {name=RD1A w=1e-6 l=76.654e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 -180 0 0 {name=l70 sig_type=std_logic lab=VCCA}
+C {lab_pin.sym} 1500 -120 0 0 {name=l71 sig_type=std_logic lab=VCAS1}
+T {divider: VCAS1 tracks VCC with slope 0.6 above one Vbe} 1540 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 100 0 0 {name=RD1B w=1e-6 l=115.115e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 70 0 0 {name=l72 sig_type=std_logic lab=VCAS1}
+C {lab_pin.sym} 1500 130 0 0 {name=l73 sig_type=std_logic lab=DD1}
+C {sg13g2_pr/npn13G2.sym} 1480 300 0 0 {name=QD1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1500 270 0 0 {name=l74 sig_type=std_logic lab=DD1}
+C {lab_pin.sym} 1460 300 0 0 {name=l75 sig_type=std_logic lab=DD1}
+C {lab_pin.sym} 1500 330 0 0 {name=l76 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1500 300 0 0 {name=l77 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1700 100 0 0 {name=CD1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1700 70 0 0 {name=l78 sig_type=std_logic lab=VCAS1}
+C {lab_pin.sym} 1700 130 0 0 {name=l79 sig_type=std_logic lab=VSS}
+T {2.4 pF AC ground} 1740 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 -150 0 0 {name=RD2A w=1e-6 l=76.654e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 -180 0 0 {name=l80 sig_type=std_logic lab=VCCA}
+C {lab_pin.sym} 1900 -120 0 0 {name=l81 sig_type=std_logic lab=VCAS2}
+C {sg13g2_pr/rppd.sym} 1900 100 0 0 {name=RD2B w=1e-6 l=115.115e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 70 0 0 {name=l82 sig_type=std_logic lab=VCAS2}
+C {lab_pin.sym} 1900 130 0 0 {name=l83 sig_type=std_logic lab=DD2}
+C {sg13g2_pr/npn13G2.sym} 1880 300 0 0 {name=QD2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1900 270 0 0 {name=l84 sig_type=std_logic lab=DD2}
+C {lab_pin.sym} 1860 300 0 0 {name=l85 sig_type=std_logic lab=DD2}
+C {lab_pin.sym} 1900 330 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1900 300 0 0 {name=l87 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2100 100 0 0 {name=CD2 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 70 0 0 {name=l88 sig_type=std_logic lab=VCAS2}
+C {lab_pin.sym} 2100 130 0 0 {name=l89 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rppd.sym} 1200 650 0 0 {name=RDROP2 w=1e-6 l=38.192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 620 0 0 {name=l90 sig_type=std_logic lab=VB2}
+C {lab_pin.sym} 1200 680 0 0 {name=l91 sig_type=std_logic lab=CR3}
+T {10 k drop} 1240 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1200 900 0 0 {name=QR3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1220 870 0 0 {name=l92 sig_type=std_logic lab=CR3}
+C {lab_pin.sym} 1180 900 0 0 {name=l93 sig_type=std_logic lab=BR3}
+C {lab_pin.sym} 1220 930 0 0 {name=l94 sig_type=std_logic lab=ER3}
+C {lab_pin.sym} 1220 900 0 0 {name=l95 sig_type=std_logic lab=VSS}
+T {replica of Q3} 1240 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1100 0 0 {name=RR3 w=1e-6 l=13.192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1070 0 0 {name=l96 sig_type=std_logic lab=ER3}
+C {lab_pin.sym} 1200 1130 0 0 {name=l97 sig_type=std_logic lab=VSS}
+T {3.5 k rppd tracks RE3} 1240 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 900 700 0 0 {name=QR2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 920 670 0 0 {name=l98 sig_type=std_logic lab=CR2}
+C {lab_pin.sym} 880 700 0 0 {name=l99 sig_type=std_logic lab=BR2}
+C {lab_pin.sym} 920 730 0 0 {name=l100 sig_type=std_logic lab=ER2}
+C {lab_pin.sym} 920 700 0 0 {name=l101 sig_type=std_logic lab=VSS}
+T {replica of Q2} 940 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 950 0 0 {name=RX2 w=1e-6 l=5.115e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 920 0 0 {name=l102 sig_type=std_logic lab=ER2}
+C {lab_pin.sym} 900 980 0 0 {name=l103 sig_type=std_logic lab=BR3}
+T {1.4 k makes up the lower density of QR2} 940 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 1100 0 0 {name=RR2 w=0.5e-6 l=55.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 1070 0 0 {name=l104 sig_type=std_logic lab=BR3}
+C {lab_pin.sym} 700 1130 0 0 {name=l105 sig_type=std_logic lab=VSS}
+T {30 uA bleed} 740 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 700 0 0 {name=RCOMP2 w=0.5e-6 l=115.115e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 670 0 0 {name=l106 sig_type=std_logic lab=VB2}
+C {lab_pin.sym} 600 730 0 0 {name=l107 sig_type=std_logic lab=BR2}
+T {60 k copies the drop of RB2} 640 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 450 0 0 {name=RCR2 w=1e-6 l=34.731e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 420 0 0 {name=l108 sig_type=std_logic lab=VCCA}
+C {lab_pin.sym} 900 480 0 0 {name=l109 sig_type=std_logic lab=CR2}
+T {9.1 k keeps QR2 under 1.3 V} 940 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1600 800 0 0 {name=QDET model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1620 770 0 0 {name=l110 sig_type=std_logic lab=IDET}
+C {lab_pin.sym} 1580 800 0 0 {name=l111 sig_type=std_logic lab=BDET}
+C {lab_pin.sym} 1620 830 0 0 {name=l112 sig_type=std_logic lab=EDET}
+C {lab_pin.sym} 1620 800 0 0 {name=l113 sig_type=std_logic lab=VSS}
+T {20 uA sink for the detector} 1640 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 850 0 0 {name=RCDET w=0.5e-6 l=134.346e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 820 0 0 {name=l114 sig_type=std_logic lab=VB1}
+C {lab_pin.sym} 1400 880 0 0 {name=l115 sig_type=std_logic lab=BDET}
+C {sg13g2_pr/rppd.sym} 1600 1050 0 0 {name=RDET w=1e-6 l=18.962e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 1020 0 0 {name=l116 sig_type=std_logic lab=EDET}
+C {lab_pin.sym} 1600 1080 0 0 {name=l117 sig_type=std_logic lab=VSS}
