@@ -1,4 +1,4 @@
-"""Figures of the sparam, noise and stability testbenches, printed for signoff."""
+"""Figures of the testbenches, printed for signoff."""
 
 import argparse
 import os
@@ -14,13 +14,19 @@ def measure(bench, directory):
     if bench == "noise":
         from lna import noise
         return noise.figures(directory)
+    if bench == "function":
+        from lna import function
+        return function.figures(directory)
+    if bench == "headroom":
+        from lna import headroom
+        return headroom.figures(directory)
     from lna import loopgain
     return loopgain.figures(directory)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lna.post", description=__doc__)
-    parser.add_argument("bench", choices=("sparam", "noise", "stability"))
+    parser.add_argument("bench", choices=("sparam", "noise", "stability", "function", "headroom"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."),
                         help="run folder holding the wrdata files (default $SIGNOFF_DIR, else here)")
     args = parser.parse_args(argv)

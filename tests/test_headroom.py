@@ -1,0 +1,92 @@
+import numpy as np
+import pytest
+
+from conftest import printed_figures, run_post, truncate_last_line, write_wrdata_file
+from lna.netlist import npn_devices, probes, unprobed
+from lna.spice_data import DataError
+
+CELLS = """\
+* two levels, with a continuation line and a grounded emitter
+.subckt leaf a b c vss
+xq1 a b c vss npn13G2 Nx=1
+xq2 a b
++ c vss npn13G2 Nx=2
+rload a vss 1k
+.ends
+.subckt mid in out vss
+x1 n1 in out vss leaf
+xq3 out in 0 vss npn13G2 Nx=1
+.ends
+"""
+
+DECK = """\
+* headroom deck
+xdut p q 0 mid
+.control
+let vce_leaf = v(xdut.n1) - v(q)
+let vce_mid = v(q)
+.endc
+"""
+
+
+def test_devices_are_found_with_ngspice_node_names():
+    devices = npn_devices(CELLS + DECK, "xdut")
+    found = {(device.path, device.collector, device.emitter) for device in devices}
+    assert found == {("xdut.x1.xq1", "xdut.n1", "q"), ("xdut.x1.xq2", "xdut.n1", "q"), ("xdut.xq3", "q", "0")}
+
+
+def test_probes_cover_every_device():
+    devices = npn_devices(CELLS + DECK, "xdut")
+    assert probes(DECK) == {"vce_leaf": ("xdut.n1", "q"), "vce_mid": ("q", "0")}
+    assert unprobed(devices, probes(DECK)) == []
+
+
+def test_a_device_left_unprobed_is_reported():
+    deck = DECK.replace("let vce_mid = v(q)\n", "")
+    missing = unprobed(npn_devices(CELLS + deck, "xdut"), probes(deck))
+    assert [device.path for device in missing] == ["xdut.xq3"]
+
+
+def test_reversed_probe_does_not_count():
+    deck = DECK.replace("v(xdut.n1) - v(q)", "v(q) - v(xdut.n1)")
+    missing = unprobed(npn_devices(CELLS + deck, "xdut"), probes(deck))
+    assert {device.path for device in missing} == {"xdut.x1.xq1", "xdut.x1.xq2"}
+
+
+def test_unclosed_subcircuit_fails():
+    with pytest.raises(DataError, match="not closed"):
+        npn_devices(CELLS.replace(".ends\n.subckt mid", ".subckt mid"), "xdut")
+
+
+def write_run(directory, peaks, noref=(0.1, 0.2)):
+    (directory / "run.sp").write_text(DECK)
+    (directory / "cells.spice").write_text(CELLS)
+    time = np.linspace(0, 10e-9, 2001)
+    for name, values in (("headroom.dat", peaks), ("headroom_noref.dat", noref)):
+        write_wrdata_file(directory / name, "time", time,
+                          [(probe, peak * np.sin(2 * np.pi * 6e8 * time) ** 2)
+                           for probe, peak in zip(("vce_leaf", "vce_mid"), values)])
+
+
+@pytest.mark.parametrize("peaks, expected", [((1.2, 1.45), 1.45), ((1.45, 1.2), 1.45)])
+def test_post_prints_the_largest_in_both_orders(tmp_path, peaks, expected):
+    write_run(tmp_path, peaks)
+    result = run_post("headroom", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = printed_figures(result.stdout)
+    assert figures["vce_max_v"] == pytest.approx(expected, abs=1e-3)
+    assert figures["vce_max_noref_v"] == pytest.approx(0.2, abs=1e-3)
+
+
+def test_post_fails_on_an_unprobed_device(tmp_path):
+    write_run(tmp_path, (1.0, 1.0))
+    (tmp_path / "run.sp").write_text(DECK.replace("let vce_mid = v(q)\n", ""))
+    result = run_post("headroom", tmp_path)
+    assert result.returncode != 0 and "without a VCE probe" in result.stderr
+
+
+def test_post_fails_on_a_truncated_file(tmp_path):
+    write_run(tmp_path, (1.0, 1.0))
+    truncate_last_line(tmp_path / "headroom.dat")
+    result = run_post("headroom", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
