@@ -25,7 +25,7 @@ set wr_vecnames
 set wr_singlescale
 option method=gear reltol=1e-4
 save v(src1) v(p2)
-tran 1p 40n 30n 2p
+tran 1p 40n 29.9n 2p
 wrdata function.dat v(src1) v(p2)
 .endc
 .end

@@ -20,13 +20,16 @@ def measure(bench, directory):
     if bench == "headroom":
         from lna import headroom
         return headroom.figures(directory)
+    if bench == "twotone":
+        from lna import twotone
+        return twotone.figures(directory)
     from lna import loopgain
     return loopgain.figures(directory)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lna.post", description=__doc__)
-    parser.add_argument("bench", choices=("sparam", "noise", "stability", "function", "headroom"))
+    parser.add_argument("bench", choices=("sparam", "noise", "stability", "function", "headroom", "twotone"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."),
                         help="run folder holding the wrdata files (default $SIGNOFF_DIR, else here)")
     args = parser.parse_args(argv)
