@@ -46,7 +46,7 @@ signoff: netlist logic
 	signoff run $(CONFIG)
 
 iip3: netlist logic
-	$(PYTHON) scripts/iip3.py
+	signoff sim benches/outside_ci.toml twotone --corner tt
 
 clean:
 	rm -rf build

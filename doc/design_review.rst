@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before the first schematic, and the cases below were worked by hand
+against the kit's model files. A second set of cases (R1 to R3) came from a later reading of the
+plan. Each row gives the failing case, its severity, the fix taken and the test or run that
+covers it now. "Not built yet" means the covering part does not exist in this revision, and the
+item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Detector offset against its reading. Every npn13G2 instance carries its own 10 % area
+       mismatch whatever its Nx, so a pair of single devices gives about 3.7 mV of Vbe offset
+       against a reading of some 27 mV.
+     - serious
+     - Followers and converting pair from at least 16 separate unit instances each, degenerated,
+       prediction on the VT ln I0 law.
+     - ``detector`` block bench over fixed-seed samples (see the design notes), and the
+       ``test_prediction_mismatch`` row with ten samples at typical.
+   * - 2
+     - IIP3 does not close: the stage figures give more gain than planned and the cascade of
+       stage intercepts lands near -10 dBm.
+     - serious
+     - S21 aimed at 15 dB, Q3 heavily degenerated and biased at 5.4 mA, stage values set by a
+       search that maximised the two-tone IIP3 under the S21, match and NF limits.
+     - ``make iip3`` at typical (result in the design notes). The ``iip3`` row waits for the
+       model (not built yet).
+   * - 3
+     - Dropping resistors protect only while current flows, and the idle detector keeps VCC
+       across its followers.
+     - serious
+     - Cascode bases follow VCC through dividers with one Vbe, the detector's supply is switched
+       by its own header, and the whole core sits behind a header that opens without IREF.
+     - ``headroom`` bench at every corner at 2.75 V through modes 00, 01 and 10 under the tone,
+       and with IREF off.
+   * - 4
+     - Process and temperature cancelled in the first corners, so the slowest hot case and the
+       highest gain were in none.
+     - serious
+     - Four locked corners including ``slow_hot``; the remaining crossings are run outside CI.
+     - Locked corners. The crossing runs are not built yet.
+   * - 5
+     - A matched shunt-feedback stage may never reach a loop gain of 1, so a phase-margin row
+       has nothing to measure.
+     - moderate
+     - The margin is printed at every 0 dB crossing up to 100 GHz, 180 where there is none,
+       with the peak loop gain and the least return difference beside it.
+     - ``tests/test_loopgain.py`` (known margin, no crossing, unequal loops in both orders,
+       truncated sweep) and the ``stability`` bench.
+   * - 6
+     - Q1's base current drops several mV in its feed resistor, which a plain replica does not
+       see, and a 35:1 mirror cannot be built at equal density.
+     - moderate
+     - Replicas at lower density with emitter resistors, and a scaled resistor in series with
+       each replica base. The currents are PTAT by design (see the design notes), so Q1's and
+       Q3's transconductance, not their current, is held over the corners.
+     - ``headroom`` bench prints Q1's and Q3's currents against their PTAT targets.
+   * - 7
+     - The noise budget mixed voltage gain with available gain, and a single Nx=1 follower has
+       too much base resistance.
+     - moderate
+     - Budget in available gains, Q2 with Nx=4.
+     - ``stage2_noise`` run of the output stage alone from 50 ohm (result in the design notes),
+       and the ``noise`` bench at ``slow_hot``.
+   * - 8
+     - The reference paper's equations model a loop through two transistors, which does not fit
+       our single-stage loops.
+     - moderate
+     - Single-loop forms to be derived for the model.
+     - Not built yet (comes with the model).
+   * - 9
+     - The test-mode transient must let TEST settle twice into the meter's 20 pF, which could
+       run past the CI time.
+     - moderate
+     - Under 1 kohm behind TEST, logic reset in the first cycles, at most 300 ns.
+     - CPU time of ``function``, ``headroom`` and ``testmode`` at typical (in the design notes).
+   * - R1
+     - With VCC up and IREF absent, Q2's emitter falls to ground while its collector feed stays
+       up, so it sees more than 1.5 V.
+     - serious
+     - The core supply comes through an hv PMOS header whose gate is pulled down only while
+       IREF flows, so without IREF no npn13G2 has a supply across it.
+     - ``headroom`` bench, ``vce_max_noref_v`` with IREF off at 2.75 V (project row
+       ``vce_max_noref``).
+   * - R2
+     - The 1 mV offset budget spends the whole 1 dB prediction limit at ``slow_hot``, where the
+       reading moves only about 2 mV per dB.
+     - serious
+     - Offset budget set from 2 mV per dB, detector arrays sized for it.
+     - ``detector`` block bench over fixed-seed samples. Mismatch samples at ``slow_hot`` are
+       not run in CI yet.
+   * - R3
+     - S22 can pass on the core alone while the idle detector's tap capacitor spoils it in the IP.
+     - serious
+     - ``sparam``, ``noise`` and ``stability`` run on the whole IP in mode 00, and the detector's
+       base bias and emitter currents go off with its supply.
+     - ``sparam`` bench on the whole IP.
