@@ -20,6 +20,9 @@ def measure(bench, directory):
     if bench == "headroom":
         from lna import headroom
         return headroom.figures(directory)
+    if bench == "testmode":
+        from lna import testmode
+        return testmode.figures(directory)
     if bench == "twotone":
         from lna import twotone
         return twotone.figures(directory)
@@ -29,7 +32,7 @@ def measure(bench, directory):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lna.post", description=__doc__)
-    parser.add_argument("bench", choices=("sparam", "noise", "stability", "function", "headroom", "twotone"))
+    parser.add_argument("bench", choices=("sparam", "noise", "stability", "function", "headroom", "twotone", "testmode"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."),
                         help="run folder holding the wrdata files (default $SIGNOFF_DIR, else here)")
     args = parser.parse_args(argv)
@@ -37,7 +40,7 @@ def main(argv=None):
     # every figure is formatted before any is printed, so a failure prints none
     try:
         lines = [f"{name} = {decimal(value)}" for name, value in measure(args.bench, args.dir).items()]
-    except DataError as error:
+    except (DataError, KeyError, ValueError) as error:
         print(f"lna.post {args.bench}: error: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

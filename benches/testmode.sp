@@ -1,0 +1,34 @@
+* Test-pin readings under a -30 dBm 6 GHz tone: mode 01 (detector), then mode 10 (current sense)
+.include $ROOT/netlist/uwb_lna.spice
+.include $ROOT/benches/supplies.inc
+.include $ROOT/benches/clock.inc
+
+* mode 01 from 30 ns, mode 10 from 150 ns
+vmode0 mode0_src 0 pwl(0 0 30n 0 30.2n {vdd_dig} 150n {vdd_dig} 150.2n 0)
+rmode0 mode0_src mode0 50
+vmode1 mode1_src 0 pwl(0 0 150n 0 150.2n {vdd_dig})
+rmode1 mode1_src mode1 50
+
+* 6 GHz tone behind 50 ohm, 20 mV EMF (-30 dBm available)
+vtone src1 0 dc 0 sin(0 20m 6G) ac 1
+rport1 src1 p1 50
+cpad1 p1 0 50f
+rport2 p2 0 50
+cpad2 p2 0 50f
+
+xdut p1 p2 vcc vdd 0 iref test clk rst_n mode0 mode1 uwb_lna
+
+.control
+set wr_vecnames
+set wr_singlescale
+option method=gear reltol=1e-4
+
+* normal-mode S21 at 6 GHz, at the reset operating point (mode 00)
+ac lin 1 6G 6G
+wrdata testmode_ac.dat v(p2) v(src1)
+
+save v(test) i(vcc) i(vdd)
+tran 5p 290n 0 10p
+wrdata testmode.dat v(test) i(vcc) i(vdd)
+.endc
+.end
