@@ -54,6 +54,18 @@ def need(figures, name, bench):
     return int(figures[name])
 
 
+def check_netlist(path):
+    if not path or not Path(path).is_file():
+        stop("SIGNOFF_NETLIST names no file")
+    body = re.search(r"^\.subckt lna_test_ctrl .*?^\.ends", Path(path).read_text(), re.M | re.S | re.I)
+    if not body:
+        stop(f"{path} has no lna_test_ctrl")
+    spice_cells = sorted(re.findall(r"^x\S+\s.*?\s(sg13g2_\w+)\s*$", body.group(0), re.M | re.I))
+    verilog_cells = sorted(re.findall(r"^\s*(sg13g2_\w+)\s+\S+\s*\(", GATES.read_text(), re.M))
+    if spice_cells != verilog_cells:
+        stop(f"lna_test_ctrl in {path} has other cells than {GATES.name}")
+
+
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic/sim"))
     work.mkdir(parents=True, exist_ok=True)
@@ -61,6 +73,9 @@ def main():
     build = subprocess.run(["make", "-s", "-C", ROOT, "logic"], capture_output=True, text=True)
     if build.returncode != 0 or not GATES.is_file():
         stop(f"synthesis failed:\n{build.stdout}{build.stderr}")
+
+    # the gate netlist simulated here must be the one in the circuit that signoff simulates
+    check_netlist(os.environ.get("SIGNOFF_NETLIST"))
 
     cells = [GATES, CELLS / "sg13g2_stdcell.v", CELLS / "sg13g2_udp.v"]
     with open(work / "logic_sim.log", "w") as log:
