@@ -13,7 +13,7 @@ CELLS := lna_input_stage lna_output_stage lna_bias lna_detector lna_test_mux lna
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/lna_test_ctrl.spice
 
-.PHONY: all netlist logic test pytest signoff iip3 clean
+.PHONY: all netlist logic test pytest signoff iip3 calibrate clean
 
 all: netlist logic
 	$(PYTHON) scripts/summary.py $(CONFIG)
@@ -47,6 +47,14 @@ signoff: netlist logic
 
 iip3: netlist logic
 	signoff sim benches/outside_ci.toml twotone --corner tt
+
+# test-pin law constants from the detector bench and one whole-IP testmode run at tt
+calibrate: netlist logic
+	signoff sim benches/outside_ci.toml detector --corner tt --samples 0
+	signoff sim $(CONFIG) testmode --corner tt --samples 0
+	$(PYTHON) scripts/calibrate_testpin.py \
+	  --detector build/signoff/uwb_lna_extra.sim.detector/spec/detector/tt/run.log \
+	  --testmode build/signoff/uwb_lna.sim.testmode/spec/testmode/tt/testmode_readings.json
 
 clean:
 	rm -rf build

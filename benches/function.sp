@@ -1,4 +1,4 @@
-* Transient gain of the whole IP with its logic, tones at 3.1, 6 and 10.6 GHz, -30 dBm each
+* Transient gain of the whole IP with its logic, tones at 3.1, 6 and 10.6 GHz, -40 dBm each
 .include $ROOT/netlist/uwb_lna.spice
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/clock.inc
@@ -9,10 +9,12 @@ rmode0 mode0_src mode0 50
 vmode1 mode1_src 0 0
 rmode1 mode1_src mode1 50
 
-* three tones behind 50 ohm, 20 mV EMF each (-30 dBm available)
-vtone1 src1 src1b dc 0 sin(0 20m 3.1G)
-vtone2 src1b src1c dc 0 sin(0 20m 6G)
-vtone3 src1c 0 dc 0 sin(0 20m 10.6G)
+* three tones behind 50 ohm, 6.32 mV EMF each (-40 dBm available)
+* At -30 dBm each the three-tone peak came within 1 dB of input compression and read
+* 0.55 dB low at slow_hot, so we measure the small-signal gain 10 dB lower.
+vtone1 src1 src1b dc 0 sin(0 6.32m 3.1G)
+vtone2 src1b src1c dc 0 sin(0 6.32m 6G)
+vtone3 src1c 0 dc 0 sin(0 6.32m 10.6G)
 rport1 src1 p1 50
 cpad1 p1 0 50f
 rport2 p2 0 50

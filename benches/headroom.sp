@@ -41,7 +41,7 @@ echo "iq1_error_pct = $&iq1_error_pct"
 echo "iq3_error_pct = $&iq3_error_pct"
 
 save v(xdut.xip.idet) v(xdut.xip.mid) v(xdut.xip.vb1) v(xdut.xip.xbias.ch1) v(xdut.xip.xbias.cr1) v(xdut.xip.xbias.cr2) v(xdut.xip.xbias.cr3) v(xdut.xip.xbias.dd1) v(xdut.xip.xbias.dd2) v(xdut.xip.xbias.edet) v(xdut.xip.xbias.er1) v(xdut.xip.xbias.er2) v(xdut.xip.xbias.er3) v(xdut.xip.xbias.ew) v(xdut.xip.xbias.na) v(xdut.xip.xbias.wb) v(xdut.xip.xdet.diff) v(xdut.xip.xdet.emit_det) v(xdut.xip.xdet.emit_ref) v(xdut.xip.xdet.mirror) v(xdut.xip.xin.c1) v(xdut.xip.xin.e1) v(xdut.xip.xout.b3) v(xdut.xip.xout.c2) v(xdut.xip.xout.c3) v(xdut.xip.xout.e3) v(xdut.xip.xout.out)
-tran 2p 200n 0 5p
+tran 5p 200n 0 10p
 let vce_xbias_xqa = v(xdut.xip.xbias.na)
 let vce_xbias_xqb = v(xdut.xip.xbias.wb) - v(xdut.xip.xbias.ew)
 let vce_xbias_xqr1 = v(xdut.xip.xbias.cr1) - v(xdut.xip.xbias.er1)
@@ -62,7 +62,7 @@ wrdata headroom.dat vce_xbias_xqa vce_xbias_xqb vce_xbias_xqr1 vce_xbias_xqh1 vc
 
 * IREF off: the header must take the supply off every npn13G2
 alter iref dc=0
-tran 2p 1n 0 5p
+tran 5p 1n 0 10p
 let vce_xbias_xqa = v(xdut.xip.xbias.na)
 let vce_xbias_xqb = v(xdut.xip.xbias.wb) - v(xdut.xip.xbias.ew)
 let vce_xbias_xqr1 = v(xdut.xip.xbias.cr1) - v(xdut.xip.xbias.er1)

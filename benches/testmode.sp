@@ -3,10 +3,11 @@
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/clock.inc
 
-* mode 01 from 30 ns, mode 10 from 150 ns
-vmode0 mode0_src 0 pwl(0 0 30n 0 30.2n {vdd_dig} 150n {vdd_dig} 150.2n 0)
+* mode 01 through reset, mode 10 from 120 ns; MODE moves on falling CLK edges
+* SEL_DET closes at 90 ns and opens at 150 ns, SEL_ISENSE closes at 190 ns
+vmode0 mode0_src 0 pwl(0 {vdd_dig} 120n {vdd_dig} 120.2n 0)
 rmode0 mode0_src mode0 50
-vmode1 mode1_src 0 pwl(0 0 150n 0 150.2n {vdd_dig})
+vmode1 mode1_src 0 pwl(0 0 120n 0 120.2n {vdd_dig})
 rmode1 mode1_src mode1 50
 
 * 6 GHz tone behind 50 ohm, 20 mV EMF (-30 dBm available)
@@ -28,7 +29,7 @@ ac lin 1 6G 6G
 wrdata testmode_ac.dat v(p2) v(src1)
 
 save v(test) i(vcc) i(vdd)
-tran 5p 290n 0 10p
+tran 5p 230n 0 10p
 wrdata testmode.dat v(test) i(vcc) i(vdd)
 .endc
 .end

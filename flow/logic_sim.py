@@ -37,7 +37,7 @@ def run(command, log):
 
 def simulate(name, sources, work, log):
     image = work / f"{name}.vvp"
-    _, warnings = run(["iverilog", "-g2012", "-o", image, *sources], log)
+    _, warnings = run(["iverilog", "-g2012", "-I", str(BENCH.parent), "-o", image, *sources], log)
     for line in warnings:
         print(f"{name}: {line}")
     output, errors = run(["vvp", "-n", image], log)

@@ -2,6 +2,7 @@
 
 import json
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,8 +11,8 @@ from lna import testpin
 from lna.spice_data import DataError, read_wrdata
 
 # reading windows, each at the end of its mode
-DETECTOR_WINDOW_S = (140e-9, 150e-9)
-ISENSE_WINDOW_S = (280e-9, 290e-9)
+DETECTOR_WINDOW_S = (135e-9, 145e-9)
+ISENSE_WINDOW_S = (220e-9, 230e-9)
 
 
 def window_mean(time, values, window):
@@ -47,28 +48,31 @@ def supply_power_mw(time, data, vcc, vdd, window=DETECTOR_WINDOW_S):
     return 1e3 * (vcc * current_vcc + vdd * current_vdd)
 
 
-def figures(directory, temp_c=None, vcc=None, vdd=None, calibration=None):
+def figures(directory, temp_c=None, vcc=None, vdd=None, calibration=None, corner=None):
     temp_c = float(os.environ["SIGNOFF_TEMP"]) if temp_c is None else temp_c
     vcc = float(os.environ["SIGNOFF_VDD"]) if vcc is None else vcc
     vdd = float(os.environ["SIGNOFF_VDD_DIG"]) if vdd is None else vdd
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown") if corner is None else corner
     cal = testpin.load_calibration() if calibration is None else calibration
 
     s21 = true_s21_db(directory)
     time, data, v_det, v_isense = readings(directory)
-    try:
-        predicted = testpin.predict_s21_db(v_det, v_isense, temp_c, cal)
-    except ValueError as error:
-        raise DataError(f"no prediction from the readings: {error}") from None
-
-    # the calibration script reads this file from a typical run
-    point = {"temp_c": temp_c, "v_det": v_det, "v_isense": v_isense, "s21_db": s21}
-    (Path(directory) / "testmode_readings.json").write_text(json.dumps(point, indent=2) + "\n")
-
-    return {
-        "pred_error_db": abs(predicted - s21),
+    result = {
         "s21_6ghz_db": s21,
-        "predicted_s21_db": predicted,
         "v_det_mv": 1e3 * v_det,
         "v_isense_mv": 1e3 * v_isense,
         "power_mw": supply_power_mw(time, data, vcc, vdd),
     }
+
+    # the calibration script reads this file from a typical run
+    point = {"corner": corner, "temp_c": temp_c, "v_det": v_det, "v_isense": v_isense, "s21_db": s21}
+    (Path(directory) / "testmode_readings.json").write_text(json.dumps(point, indent=2) + "\n")
+
+    # A reading the law cannot invert leaves the prediction out, so its rows fail for want of
+    # a figure while the power and the readings are still reported.
+    try:
+        predicted = testpin.predict_s21_db(v_det, v_isense, temp_c, cal)
+    except ValueError as error:
+        print(f"lna.post testmode: no prediction from the readings: {error}", file=sys.stderr)
+        return result
+    return {"pred_error_db": abs(predicted - s21), "predicted_s21_db": predicted, **result}

@@ -7,6 +7,8 @@ true S21 of one whole-IP testmode run at tt, given as JSON:
 
     {"corner": "tt", "temp_c": 27, "v_det": 0.0101, "v_isense": 0.0352, "s21_db": 14.8}
 
+which the testmode post writes as testmode_readings.json in each run folder.
+
 Readings are in volts. Without --testmode the detector bench's 45 mV step stands in for the
 whole IP, with an assumed current-sense reading, so that the code path runs end to end.
 """
@@ -60,7 +62,7 @@ def read_testmode(path):
         value = table.get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise SystemExit(f"{path}: {key} is missing or not a number")
-    if table.get("corner", "tt") != "tt":
+    if table.get("corner") != "tt":
         raise SystemExit(f"{path} comes from {table['corner']}, and the law is calibrated at tt only")
     if table.get("temp_c", TYPICAL_TEMP_C) != TYPICAL_TEMP_C:
         raise SystemExit(f"{path} was not taken at {TYPICAL_TEMP_C:g} C")

@@ -15,13 +15,14 @@ from lna import noise, sparam  # noqa: E402
 FREQUENCIES_GHZ = (3.1, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 10.6)
 
 
-def simulate(config, bench):
-    result = subprocess.run(["signoff", "sim", config, bench, "--corner", "tt"], capture_output=True, text=True)
+def simulate(config, bench, corner="tt"):
+    result = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"],
+                            capture_output=True, text=True)
     print(result.stdout.splitlines()[0] if result.stdout else result.stderr)
     if result.returncode != 0:
         sys.exit(f"signoff sim {bench} failed")
     name = tomllib.loads(Path(config).read_text()).get("name", Path(config).stem)
-    return Path("build/signoff") / f"{name}.sim.{bench}" / "spec" / bench / "tt"
+    return Path("build/signoff") / f"{name}.sim.{bench}" / "spec" / bench / corner
 
 
 def main():

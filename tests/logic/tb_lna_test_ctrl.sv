@@ -4,31 +4,16 @@
 
 module tb_lna_test_ctrl;
 
-  localparam real Period = 20.0;
+  localparam logic ResetStart = 1'b0;
+  localparam logic [1:0] ModeStart = 2'b00;
   localparam int Seed = 20240611;
   localparam int RandomSteps = 4000;
 
-  logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
-  logic [1:0] mode = 2'b00;
-  wire        en_det;
-  wire        sel_det;
-  wire        sel_isense;
+  `include "lna_test_ctrl_harness.svh"
 
   int failures = 0;
   int checks = 0;
   int seed = Seed;
-
-  lna_test_ctrl dut (
-    .CLK(clk),
-    .RST_N(rst_n),
-    .MODE(mode),
-    .EN_DET(en_det),
-    .SEL_DET(sel_det),
-    .SEL_ISENSE(sel_isense)
-  );
-
-  always #(Period / 2) clk = ~clk;
 
   // Reference model. A switch closes only once the decoded source has been the
   // same for three MODE samples in a row, one for the input register and two

@@ -4,29 +4,14 @@
 
 module tb_lna_test_ctrl_reset;
 
-  localparam real Period = 20.0;
+  localparam logic ResetStart = 1'bx;
+  localparam logic [1:0] ModeStart = 2'bxx;
 
-  logic       clk = 1'b0;
-  logic       rst_n = 1'bx;
-  logic [1:0] mode = 2'bxx;
-  wire        en_det;
-  wire        sel_det;
-  wire        sel_isense;
+  `include "lna_test_ctrl_harness.svh"
 
   int unknown_outputs = 0;
   int wrong_outputs = 0;
   int samples = 0;
-
-  lna_test_ctrl dut (
-    .CLK(clk),
-    .RST_N(rst_n),
-    .MODE(mode),
-    .EN_DET(en_det),
-    .SEL_DET(sel_det),
-    .SEL_ISENSE(sel_isense)
-  );
-
-  always #(Period / 2) clk = ~clk;
 
   logic [1:0] sequence_modes [6] = '{2'b00, 2'b01, 2'b10, 2'b11, 2'b01, 2'b00};
 
