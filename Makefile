@@ -51,7 +51,9 @@ iip3: netlist logic
 # test-pin law constants from the detector bench and one whole-IP testmode run at tt
 calibrate: netlist logic
 	signoff sim benches/outside_ci.toml detector --corner tt --samples 0
-	signoff sim $(CONFIG) testmode --corner tt --samples 0
+	@# a missed row exits non-zero, and the readings are what we calibrate on
+	@rm -f build/signoff/uwb_lna.sim.testmode/spec/testmode/tt/testmode_readings.json
+	signoff sim $(CONFIG) testmode --corner tt --samples 0 || true
 	$(PYTHON) scripts/calibrate_testpin.py \
 	  --detector build/signoff/uwb_lna_extra.sim.detector/spec/detector/tt/run.log \
 	  --testmode build/signoff/uwb_lna.sim.testmode/spec/testmode/tt/testmode_readings.json

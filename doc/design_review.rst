@@ -23,8 +23,9 @@ item stands in ``signoff/pending``.
      - serious
      - Followers and converting pair from at least 16 separate unit instances each, degenerated,
        prediction on the VT ln I0 law.
-     - ``detector`` block bench over fixed-seed samples (see the design notes), and the
-       ``test_prediction_mismatch`` row with ten samples at typical.
+     - ``detector`` block bench over ten fixed-seed samples at typical (``det_offset_mv``, see
+       the design notes), the ``test_prediction_mismatch`` row with ten samples at typical and
+       the project row ``test_prediction_mismatch_slow_hot`` with ten at ``slow_hot``.
    * - 2
      - IIP3 does not close: the stage figures give more gain than planned and the cascade of
        stage intercepts lands near -10 dBm.
@@ -80,7 +81,8 @@ item stands in ``signoff/pending``.
      - The test-mode transient must let TEST settle twice into the meter's 20 pF, which could
        run past the CI time.
      - moderate
-     - Under 1 kohm behind TEST, logic reset in the first cycles, at most 300 ns.
+     - About 100 ohm behind TEST from the detector and 200 ohm from the current sense, mode 01
+       set through reset so the detector wakes during the break-before-make, 230 ns in all.
      - CPU time of ``function``, ``headroom`` and ``testmode`` at typical (in the design notes).
    * - R1
      - With VCC up and IREF absent, Q2's emitter falls to ground while its collector feed stays
@@ -94,12 +96,14 @@ item stands in ``signoff/pending``.
      - The 1 mV offset budget spends the whole 1 dB prediction limit at ``slow_hot``, where the
        reading moves only about 2 mV per dB.
      - serious
-     - Offset budget set from 2 mV per dB, detector arrays sized for it.
-     - ``detector`` block bench over fixed-seed samples. Mismatch samples at ``slow_hot`` are
-       not run in CI yet.
+     - Mismatch samples at ``slow_hot`` as a project row. The arrays stay at 24 and 96 units
+       (0.6 mV one sigma from the HBTs), because more detecting units would load the tap.
+     - Project row ``test_prediction_mismatch_slow_hot``, ten samples. It misses (1.14 dB,
+       two of ten samples over 1 dB) and stands in ``signoff/pending``.
    * - R3
      - S22 can pass on the core alone while the idle detector's tap capacitor spoils it in the IP.
      - serious
-     - ``sparam``, ``noise`` and ``stability`` run on the whole IP in mode 00, and the detector's
-       base bias and emitter currents go off with its supply.
-     - ``sparam`` bench on the whole IP.
+     - ``sparam``, ``noise`` and ``stability`` run on the whole IP in mode 00. The detector's
+       base bias (vbb) and its tail both hang from the switched rail, so they go off with it.
+     - ``sparam`` bench on the whole IP, and the ``detector`` bench's off-state supply current
+       and IN capacitance (``det_off_current_ua``, ``det_cin_off_*``).

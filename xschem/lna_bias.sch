@@ -179,10 +179,10 @@ C {sg13g2_pr/rppd.sym} 600 700 0 0 {name=RCOMP2 w=0.5e-6 l=115.115e-6 model=rppd
 C {lab_pin.sym} 600 670 0 0 {name=l106 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 600 730 0 0 {name=l107 sig_type=std_logic lab=BR2}
 T {60 k copies the drop of RB2} 640 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 450 0 0 {name=RCR2 w=1e-6 l=34.731e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 450 0 0 {name=RCR2 w=1e-6 l=58.11e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 420 0 0 {name=l108 sig_type=std_logic lab=VCCA}
 C {lab_pin.sym} 900 480 0 0 {name=l109 sig_type=std_logic lab=CR2}
-T {9.1 k keeps QR2 under 1.3 V} 940 430 0 0 0.2 0.2 {}
+T {15 k drops 0.5 V, so QR2 stays near 1.25 V at 2.75 V} 940 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1600 800 0 0 {name=QDET model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1620 770 0 0 {name=l110 sig_type=std_logic lab=IDET}
 C {lab_pin.sym} 1580 800 0 0 {name=l111 sig_type=std_logic lab=BDET}

@@ -36,10 +36,10 @@ C {sg13g2_pr/rsil.sym} 600 200 0 0 {name=RE1 w=10e-6 l=5.286e-6 model=rsil body=
 C {lab_pin.sym} 600 170 0 0 {name=l22 sig_type=std_logic lab=E1}
 C {lab_pin.sym} 600 230 0 0 {name=l23 sig_type=std_logic lab=VSS}
 T {4.6 ohm degeneration, IIP3 against NF} 640 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RISO w=2e-6 l=3.712e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RISO w=2e-6 l=1.28e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 370 0 0 {name=l24 sig_type=std_logic lab=E1}
 C {lab_pin.sym} 600 430 0 0 {name=l25 sig_type=std_logic lab=ISENSE}
-T {500 ohm keeps the test pin off the emitter} 640 380 0 0 0.2 0.2 {}
+T {200 ohm keeps the test pin off the emitter and lets the meter settle in 4 ns} 640 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 300 -250 0 0 {name=Q1C model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 320 -280 0 0 {name=l26 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 280 -250 0 0 {name=l27 sig_type=std_logic lab=VCAS1}
