@@ -34,6 +34,14 @@ Q2 saw more than 1.5 V without IREF
   down only while IREF flows. With IREF off, every npn13G2 stays at 0.68 V or less (headroom
   bench, tt, 2.75 V, schematic).
 
+The detector departs from the plan
+  The plan has a detecting and a reference follower feeding a separate degenerated pair. In the
+  first cut the two unit arrays are the pair themselves: the tone drives the 24 detecting
+  units' bases, their emitters are held by a capacitor, and the rise of their mean Vbe moves
+  current from the 96 reference units through rsil degeneration. This leaves one set of
+  matched arrays instead of two, so fewer offset sources and fewer HBTs, and the law
+  VT ln I0(A/VT) applies at the pair's input unchanged.
+
 Logic bench saw no lna_test_ctrl in the simulated netlist
   The bench compares the cells of the gate netlist it simulates in Icarus with those in the
   netlist that signoff simulates, and signoff hands over a file that only includes the logic
@@ -86,6 +94,40 @@ Transient gain read 0.55 dB under S21
   At -30 dBm per tone the three-tone peak (about -20.5 dBm) came within 1 dB of the input
   compression point, so the function bench read 12.7 dB at slow_hot where S21 is 13.35 dB. The
   tones are now -40 dBm each, which gives 13.28 dB at slow_hot (``function``, schematic).
+
+Function at slow_hot ran for over 20 minutes
+  With the detector off, the redesigned base-bias node vbb had no path to any supply, so the
+  operating point needed gmin stepping and the mode 00 transient took about six times longer
+  than with vbb defined (3 ns of the slow_hot function run, 153 s against 26 s). An hv NMOS
+  now grounds vbb while EN_N is high.
+
+Emitter hold traded against the wake
+  The redesign first used 0.25 pF on the detecting emitter, which woke in 43 ns but cut the
+  reading at 45 mV from 6.1 mV to 4.6 mV. The testmode bench gives the detector 85 ns between
+  its enable and the reading, so the emitter capacitors went back up to 1 pF. The reading is
+  6.1 mV again, the wake takes 46 to 56 ns and the peak VCE is 1.15 V at 2.75 V
+  (``detector`` bench, four corners, schematic).
+
+Current-sense reading still moving in its window
+  500 ohm of isolation behind the 20 pF meter gave a 10 ns time constant, and the switch's
+  charge kicked TEST 3 mV high, so the mode 10 reading was still falling 40 ns after the switch
+  closed. RISO is now 200 ohm, and the reading is within 10 uV of its final value 35 ns after
+  the switch closes (``testmode``, tt, schematic).
+
+QR2 sat at 1.45 V
+  The stage-2 follower replica had 9.1 k from VCCA and sat at 1.40 V at tt and 1.45 V at
+  fast_hot with 2.75 V, which left 50 mV to the limit. Its collector resistor is now 15 k, and
+  the largest VCE in the IP is 1.40 V, on Q2 under the tone (``headroom``, fast_hot, 2.75 V).
+
+Test-pin prediction over mismatch at slow_hot
+  After the calibration at tt the prediction is within 0.39 dB at the four corners, and within
+  0.60 dB over ten mismatch samples at tt. At slow_hot the ten samples give a mean error of
+  -0.37 dB with a spread of 0.54 dB one sigma, and two samples miss 1 dB (1.14 dB worst). The
+  errors follow the current-sense reading (correlation -0.86). The law scales the detector's
+  zero and degeneration by that reading, which is right for a shift of the shared reference
+  but wrong for Q1's own bias mismatch, which moves the reading by 4 to 5 % one sigma. The
+  detector's own offset is 0.92 mV one sigma over ten samples at tt (``detector`` bench,
+  ``det_offset_mv``). This row stays open.
 
 Open in this revision
   The whole-IP runs at the four corners give 12.7 dB of transient gain at slow_hot, the

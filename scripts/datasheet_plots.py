@@ -52,6 +52,7 @@ def main():
     match.axhline(-7, color="k", linewidth=0.8)
     match.axhline(-8, color="k", linewidth=0.8, linestyle="--")
     gain.set_ylabel("S21 (dB)")
+    gain.set_ylim(5, 17)
     match.set_ylabel("S11 solid, S22 dashed (dB)")
     for axis in (gain, match):
         band(axis)
