@@ -61,7 +61,95 @@ Electrical characteristics
 Least and greatest over the four locked corners (typical, slow process at 2.25 V and -20 C or
 85 C, fast process at 2.75 V and 85 C), in band (3.1 to 10.6 GHz) unless stated.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 44 12 12 10 22
+
+   * - Parameter
+     - Least
+     - Greatest
+     - Unit
+     - Limit
+   * - S21, least in band
+     - 13.39
+     - 14.75
+     - dB
+     - at least 13
+   * - Flatness of S21 in band
+     - 0.33
+     - 0.70
+     - dB
+     - 
+   * - Noise figure, greatest in band
+     - 3.24
+     - 4.52
+     - dB
+     - at most 5
+   * - S11, greatest in band
+     - -12.07
+     - -9.52
+     - dB
+     - at most -7
+   * - S22, greatest in band
+     - -12.57
+     - -11.46
+     - dB
+     - at most -8
+   * - Rollett K, least from 0.1 to 20 GHz
+     - 4.92
+     - 5.32
+     - 
+     - above 1
+   * - Magnitude of delta, greatest from 0.1 to 20 GHz
+     - 0.89
+     - 0.93
+     - 
+     - below 1
+   * - Phase margin of the input loop
+     - 133.8
+     - 137.6
+     - deg
+     - at least 45
+   * - Phase margin of the output loop
+     - 142.5
+     - 146.6
+     - deg
+     - at least 45
+   * - Transient gain, three tones at -40 dBm each
+     - 13.32
+     - 14.66
+     - dB
+     - at least 13
+   * - Largest VCE of any npn13G2 at 2.75 V
+     - 1.32
+     - 1.40
+     - V
+     - at most 1.5
+   * - Largest VCE at 2.75 V without IREF
+     - 0.60
+     - 0.75
+     - V
+     - at most 1.5
+   * - Test-pin prediction error at 6 GHz
+     - 0
+     - 0.39
+     - dB
+     - at most 1
+   * - Supply power at tt, detector on
+     - 
+     - 24.67
+     - mW
+     - at most 26
+   * - IIP3 at 6 GHz, tt (two-tone, outside CI)
+     - 
+     - -11.7
+     - dBm
+     - at least -10
+
+The figures come from the ``signoff run`` of commit 0c73d46 in a clean clone, except IIP3,
+which is ``make iip3`` on the same commit. The test-pin prediction misses over mismatch at
+slow_hot (1.06 dB worst of ten samples) and IIP3 misses its limit; both stand in
+``signoff/pending``.
 
 Curves
 ------
@@ -103,8 +191,9 @@ reads a voltage proportional to Q1's current. The gain follows from the two read
 
 MODE is registered on CLK. When the selected source changes, both switches stay open for two
 cycles before the new one closes, so the detector and the current sense are never joined. With
-MODE set before reset is released, the detector reading is valid 135 ns after the release
-and the current-sense reading 100 ns after MODE moves to 10.
+MODE at 01 before reset is released, TEST carries the settled detector reading 110 ns after
+the release, and the current-sense reading 100 ns after MODE moves to 10. The detector wakes
+within 60 ns of its enable at every corner.
 
 The detector follows VT ln I0(A/VT) for a tone of amplitude A at its base. The tester inverts
 this law at the test temperature, scales its zero level and gain by the current-sense

@@ -121,20 +121,27 @@ QR2 sat at 1.45 V
 
 Test-pin prediction over mismatch at slow_hot
   After the calibration at tt the prediction is within 0.39 dB at the four corners, and within
-  0.60 dB over ten mismatch samples at tt. At slow_hot the ten samples give a mean error of
-  -0.37 dB with a spread of 0.54 dB one sigma, and two samples miss 1 dB (1.14 dB worst). The
-  errors follow the current-sense reading (correlation -0.86). The law scales the detector's
-  zero and degeneration by that reading, which is right for a shift of the shared reference
-  but wrong for Q1's own bias mismatch, which moves the reading by 4 to 5 % one sigma. The
-  detector's own offset is 0.92 mV one sigma over ten samples at tt (``detector`` bench,
-  ``det_offset_mv``). This row stays open.
+  0.65 dB over ten mismatch samples at tt. At slow_hot the ten samples give a mean error of
+  -0.33 dB with a spread of 0.51 dB one sigma, and one sample misses 1 dB (1.06 dB). Part of
+  the spread follows the current-sense reading (correlation -0.48 in this run, -0.86 in an
+  earlier run whose mismatch draws differed). The law scales the detector's zero and
+  degeneration by that reading, which is right for a shift of the shared reference but wrong
+  for Q1's own bias mismatch, which moves the reading by 4 to 5 % one sigma. The detector's own
+  offset was 0.92 mV one sigma over ten samples at tt (``detector`` bench, ``det_offset_mv``,
+  run before the vbb pull-down was added). This row stays open.
 
 Open in this revision
-  The whole-IP runs at the four corners give 12.7 dB of transient gain at slow_hot, the
-  detector's followers reach 2.30 V while its header turns on (fast_hot, 2.75 V), and the
-  test-pin prediction is 2.6 dB off at tt, because its calibration still comes from the
-  detector bench. The output stage alone has a noise figure of 6.9 dB from 50 ohm at tt and
-  8.3 dB at slow_hot (``stage2_noise``, schematic), against the plan's 4.5 dB. The whole-IP
-  noise figure still met 5 dB (4.5 dB at slow_hot, with the test path as stubs).
-  CPU time at tt was 3 min for ``function`` and about 7 min for ``headroom`` on a loaded
-  machine. One ``testmode`` mismatch sample passed 30 minutes.
+  The ``signoff run`` of commit 0c73d46 met every locked row that has a bench, at every corner,
+  on the schematic. Still open are the test-pin prediction over mismatch at slow_hot (above),
+  IIP3, which ``make iip3`` puts at -11.7 dBm at tt (whole IP, schematic) against -10 dBm, the
+  model, the logic flow and the drawn core. The output stage alone has a noise figure of
+  6.9 dB from 50 ohm at tt and 8.3 dB at slow_hot (``stage2_noise``, schematic, this
+  revision), against the plan's 4.5 dB, yet the whole IP meets 5 dB
+  at every corner (4.52 dB worst, slow_hot). S21 at slow_hot has 0.39 dB of margin on the
+  schematic, which extraction will eat into.
+
+CPU time
+  User CPU time of one run at tt, taken with ``/usr/bin/time`` around ``signoff sim`` while a
+  whole ``signoff run`` shared the machine: ``function`` 188 s, ``headroom`` 258 s and
+  ``testmode`` 290 s. The whole ``.ci/run`` took 23.6 minutes of wall time and 153 minutes of
+  CPU time on eight cores.

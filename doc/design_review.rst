@@ -98,8 +98,8 @@ item stands in ``signoff/pending``.
      - serious
      - Mismatch samples at ``slow_hot`` as a project row. The arrays stay at 24 and 96 units
        (0.6 mV one sigma from the HBTs), because more detecting units would load the tap.
-     - Project row ``test_prediction_mismatch_slow_hot``, ten samples. It misses (1.14 dB,
-       two of ten samples over 1 dB) and stands in ``signoff/pending``.
+     - Project row ``test_prediction_mismatch_slow_hot``, ten samples. It misses (1.06 dB,
+       one of ten samples over 1 dB) and stands in ``signoff/pending``.
    * - R3
      - S22 can pass on the core alone while the idle detector's tap capacitor spoils it in the IP.
      - serious
