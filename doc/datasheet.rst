@@ -193,7 +193,7 @@ MODE is registered on CLK. When the selected source changes, both switches stay 
 cycles before the new one closes, so the detector and the current sense are never joined. With
 MODE at 01 before reset is released, TEST carries the settled detector reading 110 ns after
 the release, and the current-sense reading 100 ns after MODE moves to 10. The detector wakes
-within 60 ns of its enable at every corner.
+within 60 ns of its enable at every corner (``detector`` bench, schematic).
 
 The detector follows VT ln I0(A/VT) for a tone of amplitude A at its base. The tester inverts
 this law at the test temperature, scales its zero level and gain by the current-sense

@@ -120,7 +120,8 @@ QR2 sat at 1.45 V
   the largest VCE in the IP is 1.40 V, on Q2 under the tone (``headroom``, fast_hot, 2.75 V).
 
 Test-pin prediction over mismatch at slow_hot
-  After the calibration at tt the prediction is within 0.39 dB at the four corners, and within
+  In the ``signoff run`` of commit 0c73d46 (schematic), after the calibration at tt, the
+  prediction is within 0.39 dB at the four corners, and within
   0.65 dB over ten mismatch samples at tt. At slow_hot the ten samples give a mean error of
   -0.33 dB with a spread of 0.51 dB one sigma, and one sample misses 1 dB (1.06 dB). Part of
   the spread follows the current-sense reading (correlation -0.48 in this run, -0.86 in an

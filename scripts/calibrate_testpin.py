@@ -7,10 +7,8 @@ true S21 of one whole-IP testmode run at tt, given as JSON:
 
     {"corner": "tt", "temp_c": 27, "v_det": 0.0101, "v_isense": 0.0352, "s21_db": 14.8}
 
-which the testmode post writes as testmode_readings.json in each run folder.
-
-Readings are in volts. Without --testmode the detector bench's 45 mV step stands in for the
-whole IP, with an assumed current-sense reading, so that the code path runs end to end.
+which the testmode post writes as testmode_readings.json in each run folder. Readings are in
+volts.
 """
 
 import argparse
@@ -26,9 +24,6 @@ from lna import testpin  # noqa: E402
 
 # QREF over QDET unit count in xschem/lna_detector.sch
 ARRAY_RATIO = 4
-
-# stands in for the current-sense reading until the whole IP exists
-ASSUMED_ISENSE_V = 0.035
 
 TYPICAL_TEMP_C = 27.0
 
@@ -63,7 +58,8 @@ def read_testmode(path):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise SystemExit(f"{path}: {key} is missing or not a number")
     if table.get("corner") != "tt":
-        raise SystemExit(f"{path} comes from {table['corner']}, and the law is calibrated at tt only")
+        raise SystemExit(f"{path} comes from {table.get('corner', 'no named corner')}, "
+                         f"and the law is calibrated at tt only")
     if table.get("temp_c", TYPICAL_TEMP_C) != TYPICAL_TEMP_C:
         raise SystemExit(f"{path} was not taken at {TYPICAL_TEMP_C:g} C")
     return table
@@ -83,23 +79,14 @@ def solve_gain(v_det, v_isense, s21_db, constants):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     parser.add_argument("--detector", required=True, help="run.log of the detector bench at tt")
-    parser.add_argument("--testmode", help="JSON readings of one whole-IP testmode run at tt")
+    parser.add_argument("--testmode", required=True, help="JSON readings of one whole-IP testmode run at tt")
     parser.add_argument("--output", default=str(testpin.CAL_PATH))
     args = parser.parse_args(argv)
 
-    names = ["det_tap_ratio", "det_w_mv", "det_zero_mv", "det_in_45_mv", "det_reading_45_mv"]
-    figures = read_figures(args.detector, names)
-
-    if args.testmode:
-        readings = read_testmode(args.testmode)
-        v_det, v_isense, s21_db = readings["v_det"], readings["v_isense"], readings["s21_db"]
-        origin = f"whole-IP testmode run {args.testmode}"
-    else:
-        source = testpin.port_amplitude(-30.0, 50.0)
-        v_det = (figures["det_zero_mv"] + figures["det_reading_45_mv"]) * 1e-3
-        v_isense = ASSUMED_ISENSE_V
-        s21_db = 20 * math.log10(figures["det_in_45_mv"] * 1e-3 / source)
-        origin = "detector bench 45 mV step, current sense assumed, regenerate from the whole IP"
+    figures = read_figures(args.detector, ["det_tap_ratio", "det_w_mv", "det_zero_mv"])
+    readings = read_testmode(args.testmode)
+    v_det, v_isense, s21_db = readings["v_det"], readings["v_isense"], readings["s21_db"]
+    origin = f"whole-IP testmode run {args.testmode}"
 
     constants = dict(
         degeneration_v=figures["det_w_mv"] * 1e-3,

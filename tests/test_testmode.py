@@ -221,24 +221,3 @@ def test_post_leaves_out_the_prediction_without_a_tone(tmp_path, signoff_environ
     assert figures["power_mw"] == pytest.approx(POWER_DETECTOR_MW, abs=1e-3)
     assert "names no tone" in result.stderr
 
-
-@pytest.mark.parametrize("corner", ["fast_hot", None])
-def test_calibration_refuses_readings_from_another_corner(tmp_path, corner):
-    write_bench(tmp_path, 14.0, 0.0137, CAL)
-    testmode.figures(tmp_path, temp_c=27.0, vcc=VCC, vdd=VDD, calibration=CAL, corner=corner or "tt")
-    readings = tmp_path / "testmode_readings.json"
-    point = json.loads(readings.read_text())
-    if corner:
-        point["corner"] = corner
-    else:
-        del point["corner"]
-    readings.write_text(json.dumps(point))
-
-    log = tmp_path / "detector.log"
-    log.write_text("det_tap_ratio = 0.8\ndet_w_mv = 40.0\ndet_zero_mv = 2.0\n"
-                   "det_in_45_mv = 45.0\ndet_reading_45_mv = 6.0\n")
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "calibrate_testpin.py"), "--detector",
-                             str(log), "--testmode", str(readings), "--output", str(tmp_path / "cal.json")],
-                            cwd=ROOT, capture_output=True, text=True, timeout=60)
-    assert result.returncode != 0
-    assert not (tmp_path / "cal.json").exists()

@@ -211,9 +211,22 @@ def test_calibration_refuses_another_corner(tmp_path):
     assert "tt" in result.stderr
 
 
-def test_calibration_refuses_incomplete_detector_log(tmp_path):
-    result = run_calibration("--detector", detector_log(tmp_path / "run.log", det_w_mv=None),
+def test_calibration_refuses_readings_that_name_no_corner(tmp_path):
+    readings = tmp_path / "testmode.json"
+    readings.write_text(json.dumps({"temp_c": 27, "v_det": 0.0102, "v_isense": 0.0352, "s21_db": 14.8}))
+    result = run_calibration("--detector", detector_log(tmp_path / "run.log"), "--testmode", readings,
                              "--output", tmp_path / "cal.json")
+    assert result.returncode != 0
+    assert "no named corner" in result.stderr
+    assert not (tmp_path / "cal.json").exists()
+
+
+def test_calibration_refuses_incomplete_detector_log(tmp_path):
+    readings = tmp_path / "testmode.json"
+    readings.write_text(json.dumps({"corner": "tt", "temp_c": 27, "v_det": 0.0102, "v_isense": 0.0352,
+                                    "s21_db": 14.8}))
+    result = run_calibration("--detector", detector_log(tmp_path / "run.log", det_w_mv=None), "--testmode",
+                             readings, "--output", tmp_path / "cal.json")
     assert result.returncode != 0
     assert "det_w_mv" in result.stderr
     assert not (tmp_path / "cal.json").exists()
