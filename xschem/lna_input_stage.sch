@@ -13,10 +13,10 @@ C {ipin.sym} -400 -200 0 0 {name=p6 lab=VCAS1}
 C {opin.sym} -400 -160 0 0 {name=p7 lab=ISENSE}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=VCCA}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CIN model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l10 sig_type=std_logic lab=RFIN}
-C {lab_pin.sym} 0 30 0 0 {name=l11 sig_type=std_logic lab=FBI}
-T {5 pF: -j5 ohm at 6 GHz, low corner 3.1 GHz} 40 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CIN model=cap_cmim w=41e-6 l=41e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 0 {name=l10 sig_type=std_logic lab=FBI}
+C {lab_pin.sym} 0 30 0 0 {name=l11 sig_type=std_logic lab=RFIN}
+T {2.5 pF, bottom plate on the pad side} 40 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RB1 w=0.5e-6 l=4.538e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l12 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 0 230 0 0 {name=l13 sig_type=std_logic lab=FBI}
@@ -40,12 +40,12 @@ C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RISO w=2e-6 l=1.28e-6 model=rppd body=V
 C {lab_pin.sym} 600 370 0 0 {name=l24 sig_type=std_logic lab=E1}
 C {lab_pin.sym} 600 430 0 0 {name=l25 sig_type=std_logic lab=ISENSE}
 T {200 ohm keeps the test pin off the emitter and lets the meter settle in 4 ns} 640 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 300 -250 0 0 {name=Q1C model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 300 -250 0 0 {name=Q1C model=npn13G2 spiceprefix=X Nx=5}
 C {lab_pin.sym} 320 -280 0 0 {name=l26 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 280 -250 0 0 {name=l27 sig_type=std_logic lab=VCAS1}
 C {lab_pin.sym} 320 -220 0 0 {name=l28 sig_type=std_logic lab=C1}
 C {lab_pin.sym} 320 -250 0 0 {name=l29 sig_type=std_logic lab=VSS}
-T {cascode, same Nx as Q1 for ft} 340 -270 0 0 0.2 0.2 {}
+T {cascode, Nx=5 keeps MID light} 340 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 -450 0 0 {name=RC1 w=4e-6 l=3.577e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -480 0 0 {name=l30 sig_type=std_logic lab=VCCA}
 C {lab_pin.sym} 600 -420 0 0 {name=l31 sig_type=std_logic lab=OUT}
@@ -54,10 +54,10 @@ C {sg13g2_pr/rppd.sym} 900 -250 0 0 {name=RF1 w=2e-6 l=2.985e-6 model=rppd body=
 C {lab_pin.sym} 900 -280 0 0 {name=l32 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 900 -220 0 0 {name=l33 sig_type=std_logic lab=F1}
 T {423 ohm shunt feedback sets Zin near 50} 940 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 -50 0 0 {name=CF1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 -50 0 0 {name=CF1 model=cap_cmim w=21.6e-6 l=21.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -80 0 0 {name=l34 sig_type=std_logic lab=F1}
 C {lab_pin.sym} 900 -20 0 0 {name=l35 sig_type=std_logic lab=FBO}
-T {2.7 pF DC block in the loop} 940 -70 0 0 0.2 0.2 {}
+T {0.7 pF DC block in the loop} 940 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l36 sig_type=std_logic lab=FBI}
 C {lab_pin.sym} 1200 30 0 0 {name=l37 sig_type=std_logic lab=VSS}

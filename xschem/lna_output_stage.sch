@@ -12,10 +12,10 @@ C {ipin.sym} -400 -240 0 0 {name=p5 lab=VB2}
 C {ipin.sym} -400 -200 0 0 {name=p6 lab=VCAS2}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=VCCA}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CC12 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l9 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 0 30 0 0 {name=l10 sig_type=std_logic lab=FBI}
-T {2 pF interstage coupling} 40 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CC12 model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 0 {name=l9 sig_type=std_logic lab=FBI}
+C {lab_pin.sym} 0 30 0 0 {name=l10 sig_type=std_logic lab=IN}
+T {1.2 pF interstage coupling, bottom plate on the stage 1 output} 40 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RB2 w=0.5e-6 l=5.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l11 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 0 230 0 0 {name=l12 sig_type=std_logic lab=FBI}
@@ -44,32 +44,32 @@ C {lab_pin.sym} 580 250 0 0 {name=l24 sig_type=std_logic lab=B3}
 C {lab_pin.sym} 620 280 0 0 {name=l25 sig_type=std_logic lab=E3}
 C {lab_pin.sym} 620 250 0 0 {name=l26 sig_type=std_logic lab=VSS}
 T {CE, 5.4 mA for output IP3} 640 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 500 0 0 {name=RE3 w=20e-6 l=1.085e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 500 0 0 {name=RE3 w=20e-6 l=1.195e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 470 0 0 {name=l27 sig_type=std_logic lab=E3}
 C {lab_pin.sym} 600 530 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {17.6 ohm rppd: low TC keeps gain flat over temperature} 640 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=10}
+T {19 ohm rppd: low TC keeps gain flat over temperature} 640 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 620 -30 0 0 {name=l29 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 580 0 0 0 {name=l30 sig_type=std_logic lab=VCAS2}
 C {lab_pin.sym} 620 30 0 0 {name=l31 sig_type=std_logic lab=C3}
 C {lab_pin.sym} 620 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {cascode} 640 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -250 0 0 {name=RL2 w=4e-6 l=1.094e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {cascode, Nx=6 keeps OUT light} 640 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -250 0 0 {name=RL2 w=4e-6 l=2.045e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -280 0 0 {name=l33 sig_type=std_logic lab=VCCA}
 C {lab_pin.sym} 600 -220 0 0 {name=l34 sig_type=std_logic lab=OUT}
-T {88.6 ohm, 0.47 V drop at 5.4 mA} 640 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RF2 w=2e-6 l=2.831e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {150 ohm: more of Q3's current reaches the load} 640 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RF2 w=2e-6 l=2.28e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l35 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 900 30 0 0 {name=l36 sig_type=std_logic lab=F2}
-T {403 ohm feedback sets Zout near 50} 940 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=CF2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+T {330 ohm feedback sets Zout near 50} 940 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=CF2 model=cap_cmim w=21.6e-6 l=21.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 170 0 0 {name=l37 sig_type=std_logic lab=F2}
 C {lab_pin.sym} 900 230 0 0 {name=l38 sig_type=std_logic lab=FBO}
-T {2.7 pF DC block in the loop} 940 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -250 0 0 {name=COUT model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+T {0.7 pF DC block in the loop} 940 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 -250 0 0 {name=COUT model=cap_cmim w=41e-6 l=41e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -280 0 0 {name=l39 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1200 -220 0 0 {name=l40 sig_type=std_logic lab=RFOUT}
-T {5 pF output DC block} 1240 -270 0 0 0.2 0.2 {}
+T {2.5 pF output DC block, bottom plate on the 50 ohm side} 1240 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 200 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1200 170 0 0 {name=l41 sig_type=std_logic lab=FBI}
 C {lab_pin.sym} 1200 230 0 0 {name=l42 sig_type=std_logic lab=VSS}
