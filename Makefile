@@ -13,7 +13,7 @@ CELLS := lna_input_stage lna_output_stage lna_bias lna_detector lna_test_mux lna
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/lna_test_ctrl.spice
 
-.PHONY: all netlist logic test pytest signoff iip3 calibrate clean
+.PHONY: all netlist logic test pytest signoff iip3 crossings calibrate clean
 
 all: netlist logic
 	$(PYTHON) scripts/summary.py $(CONFIG)
@@ -45,8 +45,18 @@ pytest:
 signoff: netlist logic
 	signoff run $(CONFIG)
 
+# two-tone IIP3 of the whole IP, one corner of benches/outside_ci.toml (make iip3 CORNER=slow_cold)
+CORNER ?= tt
 iip3: netlist logic
-	signoff sim benches/outside_ci.toml twotone --corner tt
+	signoff sim benches/outside_ci.toml twotone --corner $(CORNER) --out build/signoff/iip3_$(CORNER)
+
+# the crossings that no locked corner covers, each printed with its figures (failures too)
+CROSSINGS := fast_cold,fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives
+crossings: netlist logic
+	signoff sim benches/outside_ci.toml sparam noise --corner $(CROSSINGS) --out build/signoff/crossings_rf
+	signoff sim benches/outside_ci.toml headroom --corner fast_cold,fast_hot_low --out build/signoff/crossings_headroom
+	signoff sim benches/outside_ci.toml level_shifter --corner shifter_stress,fast_hot \
+	  --out build/signoff/crossings_shifter
 
 # test-pin law constants from the detector bench and one whole-IP testmode run at tt
 calibrate: netlist logic
