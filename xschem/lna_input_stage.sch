@@ -13,10 +13,10 @@ C {ipin.sym} -400 -200 0 0 {name=p6 lab=VCAS1}
 C {opin.sym} -400 -160 0 0 {name=p7 lab=ISENSE}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=VCCA}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CIN model=cap_cmim w=41e-6 l=41e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CIN model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l10 sig_type=std_logic lab=FBI}
 C {lab_pin.sym} 0 30 0 0 {name=l11 sig_type=std_logic lab=RFIN}
-T {2.5 pF, bottom plate on the pad side} 40 -20 0 0 0.2 0.2 {}
+T {5 pF, bottom plate on the pad side} 40 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RB1 w=0.5e-6 l=4.538e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l12 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 0 230 0 0 {name=l13 sig_type=std_logic lab=FBI}
@@ -36,6 +36,10 @@ C {sg13g2_pr/rsil.sym} 600 200 0 0 {name=RE1 w=10e-6 l=5.286e-6 model=rsil body=
 C {lab_pin.sym} 600 170 0 0 {name=l22 sig_type=std_logic lab=E1}
 C {lab_pin.sym} 600 230 0 0 {name=l23 sig_type=std_logic lab=VSS}
 T {4.6 ohm degeneration, IIP3 against NF} 640 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=CE1 model=cap_cmim w=48e-6 l=48e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 170 0 0 {name=l44 sig_type=std_logic lab=E1}
+C {lab_pin.sym} 900 230 0 0 {name=l45 sig_type=std_logic lab=VSS}
+T {3.5 pF bypass: RE1 fades above 5 GHz, for gain and NF at the band edge} 940 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RISO w=2e-6 l=1.28e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 370 0 0 {name=l24 sig_type=std_logic lab=E1}
 C {lab_pin.sym} 600 430 0 0 {name=l25 sig_type=std_logic lab=ISENSE}
@@ -50,10 +54,10 @@ C {sg13g2_pr/rppd.sym} 600 -450 0 0 {name=RC1 w=4e-6 l=3.577e-6 model=rppd body=
 C {lab_pin.sym} 600 -480 0 0 {name=l30 sig_type=std_logic lab=VCCA}
 C {lab_pin.sym} 600 -420 0 0 {name=l31 sig_type=std_logic lab=OUT}
 T {250 ohm load, 0.7 V drop at 2.9 mA} 640 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 -250 0 0 {name=RF1 w=2e-6 l=2.985e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -250 0 0 {name=RF1 w=2e-6 l=2.67e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -280 0 0 {name=l32 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 900 -220 0 0 {name=l33 sig_type=std_logic lab=F1}
-T {423 ohm shunt feedback sets Zin near 50} 940 -270 0 0 0.2 0.2 {}
+T {380 ohm shunt feedback sets Zin near 50} 940 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 -50 0 0 {name=CF1 model=cap_cmim w=21.6e-6 l=21.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -80 0 0 {name=l34 sig_type=std_logic lab=F1}
 C {lab_pin.sym} 900 -20 0 0 {name=l35 sig_type=std_logic lab=FBO}
