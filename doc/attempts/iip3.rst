@@ -1,0 +1,56 @@
+IIP3 attempts
+=============
+
+The specification asks for an IIP3 of at least -10 dBm at 6 GHz at every corner, and the revision
+plan aims at -9.5 dBm on the schematic so that extraction leaves room. The first cut gave
+-11.7 dBm at tt and -13.6 dBm at slow_cold (``make iip3``, whole IP, schematic).
+
+Every figure below is a two-tone run at 5.9 and 6.1 GHz, -30 dBm a tone, on the schematic. Unless
+a line says ``make iip3``, it comes from a core deck that holds the bias, both stages, the idle
+detector and the multiplexer with its switches open, and leaves out the logic and the level
+shifters, which carry no signal in mode 00. That deck gave -11.75 dBm at tt on the first cut,
+the same as ``make iip3``, in a quarter of the time. The S-parameter and noise figures beside
+each attempt come from the same core deck.
+
+Where the IM3 comes from
+------------------------
+
+On the first cut the IM3 products on MID (the first stage's output) sit 49.7 dB under the tones,
+and on OUT 38.4 dB under them, so the output stage makes about three quarters of the output IM3.
+Moving Q4's base 0.15 V up or down changed IIP3 by under 0.1 dB at tt and slow_cold, so the
+cascode's headroom is not the limit. Shrinking CC12 from 2 pF to 1 pF changed it by 0.02 dB, so
+the beat at f2 - f1 on MID is not the limit either. What is left is Q3's own swing against its
+bias current and the share of that current that reaches the load.
+
+Attempt 1: output load and degeneration
+---------------------------------------
+
+RL2 from 88.6 to 150 ohm, RE3 from 17.6 to 19 ohm, RF2 from 403 to 330 ohm and Q3 from 5.36 to
+5.61 mA at tt. IIP3 moved from -11.75 to -10.79 dBm at tt and from -13.57 to -12.57 dBm at
+slow_cold. S21 fell by 0.1 dB, S22 rose from -12.1 to -11.2 dB at tt, and supply current rose by
+0.25 mA.
+
+Attempt 2: a bleed in place of part of the load current
+-------------------------------------------------------
+
+A 570 ohm rppd from VCCA into Q3's collector (the cascode's emitter) took 2.7 mA off Q4, so RL2
+could rise to 300 ohm for the same drop and nearly all of Q3's signal current would reach the
+load. IIP3 fell to -15.1 dBm at tt and -18.6 dBm at slow_cold. Q4 at half the current let the
+cascode's emitter swing 43 mV with IM3 only 12 dB under the tones, and that distortion reached
+the output. An hv PMOS current source was ruled out on paper, because 3 mA at 0.3 V of overdrive
+needs about 1000 um of width and near 1 pF on OUT.
+
+Attempt 3: the current that stage 1 and 2 get
+---------------------------------------------
+
+See the revision's final run below.
+
+Other levers tried
+------------------
+
+* RE1 from 4.6 to 8 ohm gave 1.2 dB more IIP3 at tt and slow_cold, but S21 fell by 1.8 dB and NF
+  rose by 0.7 dB, so RE1 stayed at 4.6 ohm.
+* Q3's and Q1's currents held at their tt values at -20 C (the Widlar resistor scaled by
+  253/300 at slow_cold alone, as a trial) gave 1.2 dB more IIP3 at slow_cold, with S21 0.75 dB
+  higher there.
+* A 3.5 pF bypass across RE1, added for gain at 10.6 GHz, costs 0.5 dB of IIP3 at tt.
