@@ -17,7 +17,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CIN model=cap_cmim w=58e-6 l=58e-6 m=1 
 C {lab_pin.sym} 0 -30 0 0 {name=l10 sig_type=std_logic lab=RFIN}
 C {lab_pin.sym} 0 30 0 0 {name=l11 sig_type=std_logic lab=FBI}
 T {5 pF: -j5 ohm at 6 GHz, low corner 3.1 GHz} 40 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RB1 w=0.5e-6 l=4.538e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RB1 w=0.5e-6 l=4.54e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l12 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 0 230 0 0 {name=l13 sig_type=std_logic lab=FBI}
 T {2.5 k feed, 50/2500 of the source noise} 40 180 0 0 0.2 0.2 {}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 320 170 0 0 {name=l18 sig_type=std_logic lab=C1}
 C {lab_pin.sym} 280 200 0 0 {name=l19 sig_type=std_logic lab=FBI}
 C {lab_pin.sym} 320 230 0 0 {name=l20 sig_type=std_logic lab=E1}
 C {lab_pin.sym} 320 200 0 0 {name=l21 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rsil.sym} 600 200 0 0 {name=RE1 w=10e-6 l=5.286e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 600 200 0 0 {name=RE1 w=10e-6 l=5.285e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 170 0 0 {name=l22 sig_type=std_logic lab=E1}
 C {lab_pin.sym} 600 230 0 0 {name=l23 sig_type=std_logic lab=VSS}
 T {4.6 ohm degeneration, IIP3 against NF} 640 180 0 0 0.2 0.2 {}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 280 -250 0 0 {name=l27 sig_type=std_logic lab=VCAS1}
 C {lab_pin.sym} 320 -220 0 0 {name=l28 sig_type=std_logic lab=C1}
 C {lab_pin.sym} 320 -250 0 0 {name=l29 sig_type=std_logic lab=VSS}
 T {cascode, same Nx as Q1 for ft} 340 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -450 0 0 {name=RC1 w=4e-6 l=3.577e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -450 0 0 {name=RC1 w=4e-6 l=3.575e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -480 0 0 {name=l30 sig_type=std_logic lab=VCCA}
 C {lab_pin.sym} 600 -420 0 0 {name=l31 sig_type=std_logic lab=OUT}
 T {250 ohm load, 0.7 V drop at 2.9 mA} 640 -470 0 0 0.2 0.2 {}
@@ -58,16 +58,3 @@ C {sg13g2_pr/cap_cmim.sym} 900 -50 0 0 {name=CF1 model=cap_cmim w=30e-6 l=30e-6 
 C {lab_pin.sym} 900 -80 0 0 {name=l34 sig_type=std_logic lab=F1}
 C {lab_pin.sym} 900 -20 0 0 {name=l35 sig_type=std_logic lab=FBO}
 T {2.7 pF DC block in the loop} 940 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 0 {name=l36 sig_type=std_logic lab=FBI}
-C {lab_pin.sym} 1200 30 0 0 {name=l37 sig_type=std_logic lab=VSS}
-T {wire estimates} 1240 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 0 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 0 {name=l38 sig_type=std_logic lab=C1}
-C {lab_pin.sym} 1300 30 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1400 -30 0 0 {name=l40 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1400 30 0 0 {name=l41 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1500 -30 0 0 {name=l42 sig_type=std_logic lab=E1}
-C {lab_pin.sym} 1500 30 0 0 {name=l43 sig_type=std_logic lab=VSS}

@@ -26,7 +26,7 @@ C {lab_pin.sym} 280 0 0 0 {name=l14 sig_type=std_logic lab=FBI}
 C {lab_pin.sym} 320 30 0 0 {name=l15 sig_type=std_logic lab=B3}
 C {lab_pin.sym} 320 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {follower, Nx=4 keeps rb low for noise} 340 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -250 0 0 {name=RC2 w=1e-6 l=2.038e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -250 0 0 {name=RC2 w=1e-6 l=2.04e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -280 0 0 {name=l17 sig_type=std_logic lab=VCCA}
 C {lab_pin.sym} 300 -220 0 0 {name=l18 sig_type=std_logic lab=C2}
 T {600 ohm drop splits Q2 from the supply} 340 -270 0 0 0.2 0.2 {}
@@ -34,7 +34,7 @@ C {sg13g2_pr/cap_cmim.sym} 500 -250 0 0 {name=CC2 model=cap_cmim w=30e-6 l=30e-6
 C {lab_pin.sym} 500 -280 0 0 {name=l19 sig_type=std_logic lab=C2}
 C {lab_pin.sym} 500 -220 0 0 {name=l20 sig_type=std_logic lab=VSS}
 T {1.4 pF AC ground on the follower collector} 540 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 250 0 0 {name=RE2 w=2e-6 l=8.962e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 250 0 0 {name=RE2 w=2e-6 l=8.96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 220 0 0 {name=l21 sig_type=std_logic lab=B3}
 C {lab_pin.sym} 300 280 0 0 {name=l22 sig_type=std_logic lab=VSS}
 T {1.2 k sets Q2 near 0.8 mA} 340 230 0 0 0.2 0.2 {}
@@ -54,11 +54,11 @@ C {lab_pin.sym} 580 0 0 0 {name=l30 sig_type=std_logic lab=VCAS2}
 C {lab_pin.sym} 620 30 0 0 {name=l31 sig_type=std_logic lab=C3}
 C {lab_pin.sym} 620 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {cascode} 640 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -250 0 0 {name=RL2 w=4e-6 l=1.094e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -250 0 0 {name=RL2 w=4e-6 l=1.095e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -280 0 0 {name=l33 sig_type=std_logic lab=VCCA}
 C {lab_pin.sym} 600 -220 0 0 {name=l34 sig_type=std_logic lab=OUT}
 T {88.6 ohm, 0.47 V drop at 5.4 mA} 640 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RF2 w=2e-6 l=2.831e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RF2 w=2e-6 l=2.83e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l35 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 900 30 0 0 {name=l36 sig_type=std_logic lab=F2}
 T {403 ohm feedback sets Zout near 50} 940 -20 0 0 0.2 0.2 {}
@@ -70,16 +70,3 @@ C {sg13g2_pr/cap_cmim.sym} 1200 -250 0 0 {name=COUT model=cap_cmim w=58e-6 l=58e
 C {lab_pin.sym} 1200 -280 0 0 {name=l39 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1200 -220 0 0 {name=l40 sig_type=std_logic lab=RFOUT}
 T {5 pF output DC block} 1240 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 200 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 170 0 0 {name=l41 sig_type=std_logic lab=FBI}
-C {lab_pin.sym} 1200 230 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {wire estimates} 1240 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 200 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1300 170 0 0 {name=l43 sig_type=std_logic lab=B3}
-C {lab_pin.sym} 1300 230 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 200 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 170 0 0 {name=l45 sig_type=std_logic lab=C3}
-C {lab_pin.sym} 1400 230 0 0 {name=l46 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 200 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1500 170 0 0 {name=l47 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1500 230 0 0 {name=l48 sig_type=std_logic lab=VSS}
