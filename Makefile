@@ -12,8 +12,11 @@ CONFIG := signoff/uwb_lna.toml
 CELLS := lna_input_stage lna_output_stage lna_bias lna_detector lna_test_mux lna_level_shifter
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/logic/lna_test_ctrl.spice
+DRAWN := lna_input_stage lna_output_stage
+GDS := $(DRAWN:%=build/gds/%.gds)
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlist logic test pytest signoff iip3 calibrate clean
+.PHONY: all netlist logic layout layout-png test pytest signoff iip3 calibrate clean
 
 all: netlist logic
 	$(PYTHON) scripts/summary.py $(CONFIG)
@@ -30,26 +33,40 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 logic: $(LOGIC)
 
+layout: $(GDS)
+
+# sizes come from the schematic netlist, so a resize only needs make netlist layout
+build/gds/%.gds: layout/%.py layout/common.py build/xschem/%.spice
+	@mkdir -p build/gds
+	@rm -f $@
+	$(KLAYOUT) -r layout/$*.py
+	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
+
+layout-png: $(GDS)
+	$(KLAYOUT) -r scripts/layout_png.py
+
 $(LOGIC): rtl/lna_test_ctrl.sv flow/synth.tcl flow/spice_netlist.py
 	@mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -c flow/synth.tcl
 	@test -s $@ || { echo "yosys wrote no netlist"; exit 1; }
 
-test: netlist logic
+test: netlist logic layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/lna_input_stage.toml
+	signoff run signoff/lna_output_stage.toml
 	signoff run $(CONFIG)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist logic
+signoff: netlist logic layout
 	signoff run $(CONFIG)
 
-iip3: netlist logic
+iip3: netlist logic layout
 	signoff sim benches/outside_ci.toml twotone --corner tt
 
 # test-pin law constants from the detector bench and one whole-IP testmode run at tt
-calibrate: netlist logic
+calibrate: netlist logic layout
 	signoff sim benches/outside_ci.toml detector --corner tt --samples 0
 	@# a missed row exits non-zero, and the readings are what we calibrate on
 	@rm -f build/signoff/uwb_lna.sim.testmode/spec/testmode/tt/testmode_readings.json
