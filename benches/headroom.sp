@@ -21,6 +21,23 @@ xdut p1 p2 vcc vdd 0 iref test clk rst_n mode0 mode1 uwb_lna
 * temperature as a node voltage, for the PTAT current targets
 btemp celsius 0 v=temper
 
+* copies of the core's bias-path resistors (lna/headroom.py checks them against the netlist),
+* each biased near its own voltage, so that the operating point gives their values here
+vrep_re1 rep_re1 0 15m
+xrep_re1 rep_re1 0 0 rsil w=10e-6 l=5.285e-6 m=1 b=0
+vrep_riso rep_riso 0 10m
+xrep_riso rep_riso 0 0 rppd w=2e-6 l=1.28e-6 m=1 b=0
+vrep_rb1 rep_rb1 0 10m
+xrep_rb1 rep_rb1 0 0 rppd w=0.5e-6 l=4.54e-6 m=1 b=0
+vrep_re3 rep_re3 0 100m
+xrep_re3 rep_re3 0 0 rppd w=20e-6 l=1.085e-6 m=1 b=0
+vrep_re2 rep_re2 0 1
+xrep_re2 rep_re2 0 0 rppd w=2e-6 l=8.96e-6 m=1 b=0
+vrep_rc2 rep_rc2 0 1
+xrep_rc2 rep_rc2 0 0 rppd w=1e-6 l=2.04e-6 m=1 b=0
+vrep_rb2 rep_rb2 0 10m
+xrep_rb2 rep_rb2 0 0 rppd w=0.5e-6 l=5.5e-6 m=1 b=0
+
 .control
 set wr_vecnames
 set wr_singlescale
@@ -29,8 +46,19 @@ option method=gear reltol=1e-4
 * bias currents at the operating point against their PTAT targets
 op
 let kelvin = v(celsius) + 273.15
-let iq1 = @q.xdut.xip.xin.xq1a.qnpn13g2[ic] + @q.xdut.xip.xin.xq1b.qnpn13g2[ic]
-let iq3 = @q.xdut.xip.xout.xq3.qnpn13g2[ic]
+* devices that share all their nets are renamed by the extraction, so the collector currents
+* come from the resistors: emitter current less base current, each through its own resistor
+let re1_ohm = -15m / i(vrep_re1)
+let riso_ohm = -10m / i(vrep_riso)
+let rb1_ohm = -10m / i(vrep_rb1)
+let re3_ohm = -100m / i(vrep_re3)
+let re2_ohm = -1 / i(vrep_re2)
+let rc2_ohm = -1 / i(vrep_rc2)
+let rb2_ohm = -10m / i(vrep_rb2)
+let ie1 = v(xdut.xip.xin.e1) / re1_ohm + (v(xdut.xip.xin.e1) - v(xdut.xip.isense)) / riso_ohm
+let iq1 = ie1 - (v(xdut.xip.vb1) - v(xdut.fb1)) / rb1_ohm
+let ie2 = (v(xdut.xip.vcca) - v(xdut.xip.xout.c2)) / rc2_ohm + (v(xdut.xip.vb2) - v(xdut.fb2)) / rb2_ohm
+let iq3 = v(xdut.xip.xout.e3) / re3_ohm - ie2 + v(xdut.xip.xout.b3) / re2_ohm
 let iq1_ma = 1e3 * iq1
 let iq3_ma = 1e3 * iq3
 let iq1_error_pct = 100 * (iq1 / (2.86e-3 * kelvin / 300.15) - 1)

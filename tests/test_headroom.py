@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from conftest import printed_figures, run_post, truncate_last_line, write_wrdata_file
+from lna.headroom import check_copies
 from lna.netlist import npn_devices, probes, unprobed
 from lna.spice_data import DataError
 
@@ -90,3 +91,52 @@ def test_post_fails_on_a_truncated_file(tmp_path):
     truncate_last_line(tmp_path / "headroom.dat")
     result = run_post("headroom", tmp_path)
     assert result.returncode != 0 and result.stdout == ""
+
+
+CORE = """\
+.subckt lna_input_stage RFIN FBI FBO VB1 VCAS1 OUT ISENSE VCCA VSS
+XRE1 E1 VSS VSS rsil w=10e-6 l=5.285e-6 m=1 b=0
+XRB1 VB1 FBI VSS rppd w=0.5e-6 l=4.54e-6 m=1 b=0
+.ends
+"""
+
+EXTRACTED = """\
+.subckt lna_input_stage RFIN FBI FBO VB1 VCAS1 OUT ISENSE VCCA VSS
+X1 e1 VSS VSS rsil l=5.285u w=10u
+X2 FBI VB1 VSS rppd l=4.54u w=0.5u b=0
+.ends
+"""
+
+COPIES = """\
+xrep_re1 rep_re1 0 0 rsil w=10e-6 l=5.285e-6 m=1 b=0
+xrep_rb1 rep_rb1 0 0 rppd w=0.5e-6 l=4.54e-6 m=1 b=0
+"""
+
+
+@pytest.mark.parametrize("netlist", [CORE, EXTRACTED])
+def test_copies_match_schematic_and_extracted_netlists(netlist):
+    check_copies(DECK + COPIES, netlist)
+
+
+@pytest.mark.parametrize("old, new", [("l=5.285e-6", "l=10.57e-6"), ("w=0.5e-6", "w=1e-6")])
+def test_a_copy_of_another_size_fails(old, new):
+    with pytest.raises(DataError, match="xrep_"):
+        check_copies(DECK + COPIES.replace(old, new), CORE)
+
+
+def test_a_copy_without_its_resistor_fails():
+    with pytest.raises(DataError, match="0 rsil resistors between e1 and vss"):
+        check_copies(DECK + COPIES, CORE.replace("XRE1 E1 VSS", "XRE1 E1 ISENSE"))
+
+
+def test_a_garbled_size_fails():
+    with pytest.raises(DataError, match="not a SPICE number"):
+        check_copies(DECK + COPIES.replace("l=4.54e-6", "l=4.54x"), CORE)
+
+
+def test_post_checks_the_copies(tmp_path):
+    write_run(tmp_path, (1.0, 1.0))
+    (tmp_path / "cells.spice").write_text(CELLS + CORE)
+    (tmp_path / "run.sp").write_text(DECK + COPIES.replace("l=5.285e-6", "l=2.6425e-6"))
+    result = run_post("headroom", tmp_path)
+    assert result.returncode != 0 and "xrep_re1" in result.stderr
