@@ -56,26 +56,26 @@ vcca = rc1.pins("Metal1")[1]
 vcca_pad = block.rect("Metal1", vcca.left, vcca.bottom, vcca.right, vcca.top + 1.0)
 block.label("VCCA", "Metal1", vcca_pad.center().x, vcca_pad.top - 0.4)
 
-# CF1 up and left, its top plate (F1) reached on TopMetal1 from RF1
+# CF1 up and left, its bottom plate (F1) reached on Metal5 from RF1
 f1 = rf1.pins("Metal1")[1]
 f1_pad = block.rect("Metal1", f1.left, f1.bottom, f1.right, f1.top + 2.0)
 f1_via = (f1_pad.center().x, f1_pad.top - 0.9)
-block.via(*f1_via, "Metal1", "TopMetal1")
+block.via(*f1_via, "Metal1", "Metal5")
 cf1 = block.place("CF1", right=c1_left - 4.0, bottom=f1_via[1] - 2.0)
 cf1_plate = cf1.box.enlarged(-1.11, -1.11)
-block.rect("TopMetal1", cf1_plate.right - 2.0, f1_via[1] - 0.82, f1_via[0] + 0.82, f1_via[1] + 0.82)
-fbo_tab = block.rect("Metal5", cf1.box.left - 3.0, cf1.box.bottom + 2.0, cf1.box.left + 1.0, cf1.box.bottom + 4.0)
-block.label("FBO", "Metal5", fbo_tab.left + 0.8, fbo_tab.center().y)
+block.rect("Metal5", cf1.box.right - 1.0, f1_via[1] - 0.5, f1_via[0] + 0.35, f1_via[1] + 0.5)
+block.label("FBO", "TopMetal1", cf1_plate.left + 3.0, cf1_plate.center().y, size=1.0)
 
-# CIN on the left, its bottom plate (FBI) fed straight into the input line
+# CIN on the left, its top plate (FBI) fed straight into the input line
 cin = block.place("CIN", right=cf1.box.right, top=cf1.box.bottom - 3.0)
+cin_plate = cin.box.enlarged(-1.11, -1.11)
 fbi_via_x = cin.box.right + 1.6
-block.rect("Metal5", cin.box.right - 1.0, -0.8, fbi_via_x + 0.35, 0.8)
-block.via(fbi_via_x, 0.0, "Metal1", "Metal5")
+block.rect("TopMetal1", cin_plate.right - 2.0, -0.82, fbi_via_x + 0.82, 0.82)
+block.via(fbi_via_x, 0.0, "Metal1", "TopMetal1")
 block.rect("Metal1", fbi_via_x - 0.35, -0.3, x_start + 0.6, 0.3)
 block.label("FBI", "Metal1", fbi_via_x + 1.2, 0.0, size=0.3)
-cin_plate = cin.box.enlarged(-1.11, -1.11)
-block.label("RFIN", "TopMetal1", cin_plate.left + 3.0, cin_plate.center().y, size=1.0)
+rfin_tab = block.rect("Metal5", cin.box.left - 3.0, -1.0, cin.box.left + 1.0, 1.0)
+block.label("RFIN", "Metal5", rfin_tab.left + 0.8, 0.0)
 
 # RB1 hangs from the input line, VB1 at its foot
 rb1 = block.place("RB1", center_x=fbi_via_x + 1.7, top=0.3 + 0.61 - 0.3)

@@ -56,16 +56,17 @@ block.ptaps(vss_2.left, vss_3.right, vss_y - 1.8)
 block.rect("Metal1", vss_2.left, vss_y - 2.2, vss_3.right, vss_y - 0.9)
 block.label("VSS", "Metal1", vss_3.center().x, vss_y - 0.5)
 
-# FBI line left from Q2's base bar to CC12's bottom plate
+# FBI line left from Q2's base bar to CC12's top plate
 cc12 = block.place("CC12", right=q2.box.left - 4.0, center_y=base_2.center().y)
+cc12_plate = cc12.box.enlarged(-1.11, -1.11)
 fbi_via_x = cc12.box.right + 1.6
 fbi_y = base_2.center().y - 0.13
-block.rect("Metal5", cc12.box.right - 1.0, fbi_y - 0.8, fbi_via_x + 0.35, fbi_y + 0.8)
-block.via(fbi_via_x, fbi_y, "Metal1", "Metal5")
+block.rect("TopMetal1", cc12_plate.right - 2.0, fbi_y - 0.82, fbi_via_x + 0.82, fbi_y + 0.82)
+block.via(fbi_via_x, fbi_y, "Metal1", "TopMetal1")
 block.rect("Metal1", fbi_via_x - 0.35, base_2.bottom - 0.26, base_2.left + 0.3, base_2.top)
 block.label("FBI", "Metal1", fbi_via_x + 1.2, base_2.bottom - 0.01, size=0.2)
-cc12_plate = cc12.box.enlarged(-1.11, -1.11)
-block.label("IN", "TopMetal1", cc12_plate.left + 3.0, cc12_plate.center().y, size=1.0)
+in_tab = block.rect("Metal5", cc12.box.left - 3.0, fbi_y - 1.0, cc12.box.left + 1.0, fbi_y + 1.0)
+block.label("IN", "Metal5", in_tab.left + 0.8, fbi_y)
 
 # RB2 hangs from the FBI line, VB2 at its foot
 rb2 = block.place("RB2", center_x=fbi_via_x + 1.2, top=base_2.top + 0.1)
@@ -114,15 +115,14 @@ for contact in (vcca_4, vcca_2):
 block.rect("Metal3", vcca_2.center().x - 0.35, vcca_y - 0.5, vcca_4.center().x + 0.35, vcca_y + 0.5)
 block.label("VCCA", "Metal1", vcca_4.center().x, vcca_y - 1.0)
 
-# CF2 up and left, its top plate (F2) reached on TopMetal1 from RF2
-block.via(*f2_via, "Metal1", "TopMetal1")
+# CF2 up and left, its bottom plate (F2) reached on Metal5 from RF2
+block.via(*f2_via, "Metal1", "Metal5")
 cf2 = block.place("CF2", right=q2.box.left - 4.0, bottom=max(f2_via[1] - 2.0, cc12.box.top + 3.0))
 cf2_plate = cf2.box.enlarged(-1.11, -1.11)
 f2_y = cf2_plate.bottom + 1.2
-block.rect("TopMetal1", f2_via[0] - 0.82, f2_via[1] - 0.82, f2_via[0] + 0.82, f2_y + 0.82)
-block.rect("TopMetal1", cf2_plate.right - 2.0, f2_y - 0.82, f2_via[0] + 0.82, f2_y + 0.82)
-fbo_tab = block.rect("Metal5", cf2.box.left - 3.0, cf2.box.bottom + 2.0, cf2.box.left + 1.0, cf2.box.bottom + 4.0)
-block.label("FBO", "Metal5", fbo_tab.left + 0.8, fbo_tab.center().y)
+block.rect("Metal5", f2_via[0] - 0.5, f2_via[1] - 0.35, f2_via[0] + 0.5, f2_y + 0.5)
+block.rect("Metal5", cf2.box.right - 1.0, f2_y - 0.5, f2_via[0] + 0.5, f2_y + 0.5)
+block.label("FBO", "TopMetal1", cf2_plate.left + 3.0, cf2_plate.center().y, size=1.0)
 
 # VCAS2 leaves Q4's base bar to the left
 block.rect("Metal1", base_4.left - 1.2, base_4.bottom - 0.3, base_4.left + 0.2, base_4.top)

@@ -14,9 +14,9 @@ C {opin.sym} -400 -160 0 0 {name=p7 lab=ISENSE}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=VCCA}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CIN model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l10 sig_type=std_logic lab=RFIN}
-C {lab_pin.sym} 0 30 0 0 {name=l11 sig_type=std_logic lab=FBI}
-T {5 pF: -j5 ohm at 6 GHz, low corner 3.1 GHz} 40 -20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 -30 0 0 {name=l10 sig_type=std_logic lab=FBI}
+C {lab_pin.sym} 0 30 0 0 {name=l11 sig_type=std_logic lab=RFIN}
+T {5 pF: -j5 ohm at 6 GHz, low corner 3.1 GHz; bottom plate on RFIN, off Q1's base} 40 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RB1 w=0.5e-6 l=4.54e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l12 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 0 230 0 0 {name=l13 sig_type=std_logic lab=FBI}
@@ -55,6 +55,6 @@ C {lab_pin.sym} 900 -280 0 0 {name=l32 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 900 -220 0 0 {name=l33 sig_type=std_logic lab=F1}
 T {423 ohm shunt feedback sets Zin near 50} 940 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 -50 0 0 {name=CF1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 -80 0 0 {name=l34 sig_type=std_logic lab=F1}
-C {lab_pin.sym} 900 -20 0 0 {name=l35 sig_type=std_logic lab=FBO}
-T {2.7 pF DC block in the loop} 940 -70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 -80 0 0 {name=l34 sig_type=std_logic lab=FBO}
+C {lab_pin.sym} 900 -20 0 0 {name=l35 sig_type=std_logic lab=F1}
+T {1.35 pF DC block in the loop; bottom plate on F1, off Q1's base} 940 -70 0 0 0.2 0.2 {}

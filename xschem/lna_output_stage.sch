@@ -13,9 +13,9 @@ C {ipin.sym} -400 -200 0 0 {name=p6 lab=VCAS2}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=VCCA}
 C {iopin.sym} -400 -120 0 0 {name=p8 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CC12 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l9 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 0 30 0 0 {name=l10 sig_type=std_logic lab=FBI}
-T {2 pF interstage coupling} 40 -20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 -30 0 0 {name=l9 sig_type=std_logic lab=FBI}
+C {lab_pin.sym} 0 30 0 0 {name=l10 sig_type=std_logic lab=IN}
+T {2 pF interstage coupling; bottom plate on IN, off the follower's base} 40 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RB2 w=0.5e-6 l=5.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l11 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 0 230 0 0 {name=l12 sig_type=std_logic lab=FBI}
@@ -63,9 +63,9 @@ C {lab_pin.sym} 900 -30 0 0 {name=l35 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 900 30 0 0 {name=l36 sig_type=std_logic lab=F2}
 T {403 ohm feedback sets Zout near 50} 940 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=CF2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 170 0 0 {name=l37 sig_type=std_logic lab=F2}
-C {lab_pin.sym} 900 230 0 0 {name=l38 sig_type=std_logic lab=FBO}
-T {2.7 pF DC block in the loop} 940 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 170 0 0 {name=l37 sig_type=std_logic lab=FBO}
+C {lab_pin.sym} 900 230 0 0 {name=l38 sig_type=std_logic lab=F2}
+T {1.35 pF DC block in the loop; bottom plate on F2, off Q2's base} 940 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 -250 0 0 {name=COUT model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -280 0 0 {name=l39 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1200 -220 0 0 {name=l40 sig_type=std_logic lab=RFOUT}
