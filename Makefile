@@ -18,7 +18,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all netlist logic layout layout-png test pytest signoff iip3 calibrate clean
 
-all: netlist logic
+all: netlist logic layout
 	$(PYTHON) scripts/summary.py $(CONFIG)
 
 netlist: $(NETLISTS)

@@ -46,8 +46,13 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst), the failures met on the
 
 Two commands set up and check everything:
 
-    make          # netlists from xschem, logic from Yosys, then the S-parameter and noise table at tt
-    make test     # pytest, then signoff run signoff/uwb_lna.toml
+    make          # netlists from xschem, logic from Yosys, core layout, then the S-parameter and noise table at tt
+    make test     # pytest, then signoff run of both core stages and of signoff/uwb_lna.toml
+
+The two core stages are drawn by KLayout scripts (`layout/lna_input_stage.py` and
+`layout/lna_output_stage.py`) that take every size from the schematic netlist, so a resize in xschem
+needs only `make netlist layout`. `make layout-png` redraws their images in `doc/img`. Every bench of
+signoff/uwb_lna.toml simulates the extracted core.
 
 `make iip3` (a two-tone transient of the whole IP at typical) and `make calibrate` (the test-pin
 law's constants, written to `lna/testpin_cal.json`) are kept out of CI.
