@@ -103,4 +103,14 @@ for y in range(-4, 5, 2):
     block.ptaps(vss_pad.right + 0.5, vss_pad.right + 1.4, y)
 block.label("VSS", "Metal1", vss_pad.center().x, vss_pad.center().y)
 
+# CE1 right of the ties: bottom plate to VSS on Metal5, top plate back to E1 on TopMetal1
+ce1 = block.place("CE1", left=vss_pad.right + 4.0, center_y=0.0)
+ce1_plate = ce1.box.enlarged(-1.11, -1.11)
+vss_tie_x = vss_pad.right + 2.6
+block.rect("Metal1", vss_pad.right - 0.2, -1.0, vss_tie_x + 0.6, 1.0)
+block.via(vss_tie_x, 0.0, "Metal1", "Metal5")
+block.rect("Metal5", vss_tie_x - 0.6, -1.0, ce1.box.left + 1.0, 1.0)
+block.via(e1_x, 0.0, "Metal2", "TopMetal1")
+block.rect("TopMetal1", e1_x - 0.82, -0.82, ce1_plate.left + 2.0, 0.82)
+
 block.write(GDS)
