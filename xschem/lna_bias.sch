@@ -39,47 +39,36 @@ C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RS w=1e-6 l=18.962e-6 model=rppd body=VS
 C {lab_pin.sym} 0 -130 0 0 {name=l22 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 0 -70 0 0 {name=l23 sig_type=std_logic lab=NA}
 T {lifts the IREF pin above the NMOS threshold} 40 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 100 0 0 {name=QA model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 70 0 0 {name=l24 sig_type=std_logic lab=NA}
-C {lab_pin.sym} -20 100 0 0 {name=l25 sig_type=std_logic lab=NA}
-C {lab_pin.sym} 20 130 0 0 {name=l26 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 100 0 0 {name=l27 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 300 100 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=8}
-C {lab_pin.sym} 320 70 0 0 {name=l28 sig_type=std_logic lab=WB}
-C {lab_pin.sym} 280 100 0 0 {name=l29 sig_type=std_logic lab=NA}
-C {lab_pin.sym} 320 130 0 0 {name=l30 sig_type=std_logic lab=EW}
-C {lab_pin.sym} 320 100 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {Widlar, 8:1 area: PTAT copy of IREF} 340 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=RW w=2e-6 l=10.808e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 300 0 0 {name=RW w=2e-6 l=10.48e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 270 0 0 {name=l32 sig_type=std_logic lab=EW}
 C {lab_pin.sym} 300 330 0 0 {name=l33 sig_type=std_logic lab=VSS}
-T {1.44 k rppd: rsil TC would cancel the PTAT slope} 340 280 0 0 0.2 0.2 {}
+T {1.4 k rppd sets the PTAT slope of every current; rsil here would cancel it} 340 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -150 0 0 {name=RDW w=1e-6 l=38.192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -180 0 0 {name=l34 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 300 -120 0 0 {name=l35 sig_type=std_logic lab=WB}
 T {10 k drop keeps QB under 1.3 V} 340 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=MP0 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3p ad=3p ps=10.6u pd=10.6u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=MP0 l=2u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=17p ad=13.6p ps=103.4u pd=82.7u}
 C {lab_pin.sym} 620 -430 0 0 {name=l36 sig_type=std_logic lab=VCCA}
 C {lab_pin.sym} 580 -400 0 0 {name=l37 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 620 -370 0 0 {name=l38 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 620 -400 0 0 {name=l39 sig_type=std_logic lab=VCCA}
-T {mirror unit} 640 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -400 0 0 {name=MP1A l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3p ad=3p ps=10.6u pd=10.6u}
+T {mirror unit, 80 by 2 um: Vth and length errors under 0.5 % each} 640 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -400 0 0 {name=MP1A l=2u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=17p ad=13.6p ps=103.4u pd=82.7u}
 C {lab_pin.sym} 820 -430 0 0 {name=l40 sig_type=std_logic lab=VCCA}
 C {lab_pin.sym} 780 -400 0 0 {name=l41 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 820 -370 0 0 {name=l42 sig_type=std_logic lab=NREF1}
 C {lab_pin.sym} 820 -400 0 0 {name=l43 sig_type=std_logic lab=VCCA}
 T {two units to stage 1 replica} 840 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -400 0 0 {name=MP1B l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3p ad=3p ps=10.6u pd=10.6u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -400 0 0 {name=MP1B l=2u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=17p ad=13.6p ps=103.4u pd=82.7u}
 C {lab_pin.sym} 1020 -430 0 0 {name=l44 sig_type=std_logic lab=VCCA}
 C {lab_pin.sym} 980 -400 0 0 {name=l45 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1020 -370 0 0 {name=l46 sig_type=std_logic lab=NREF1}
 C {lab_pin.sym} 1020 -400 0 0 {name=l47 sig_type=std_logic lab=VCCA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -400 0 0 {name=MP2 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3p ad=3p ps=10.6u pd=10.6u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -400 0 0 {name=MP2 l=2u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=17p ad=13.6p ps=103.4u pd=82.7u}
 C {lab_pin.sym} 1220 -430 0 0 {name=l48 sig_type=std_logic lab=VCCA}
 C {lab_pin.sym} 1180 -400 0 0 {name=l49 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1220 -370 0 0 {name=l50 sig_type=std_logic lab=VB2}
@@ -89,16 +78,10 @@ C {sg13g2_pr/rppd.sym} 800 -150 0 0 {name=RDROP1 w=1e-6 l=18.962e-6 model=rppd b
 C {lab_pin.sym} 800 -180 0 0 {name=l52 sig_type=std_logic lab=NREF1}
 C {lab_pin.sym} 800 -120 0 0 {name=l53 sig_type=std_logic lab=CR1}
 T {5 k drop splits the replica stack} 840 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 800 100 0 0 {name=QR1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 820 70 0 0 {name=l54 sig_type=std_logic lab=CR1}
-C {lab_pin.sym} 780 100 0 0 {name=l55 sig_type=std_logic lab=BR1}
-C {lab_pin.sym} 820 130 0 0 {name=l56 sig_type=std_logic lab=ER1}
-C {lab_pin.sym} 820 100 0 0 {name=l57 sig_type=std_logic lab=VSS}
-T {replica of Q1 at lower density} 840 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 800 300 0 0 {name=RR1 w=1e-6 l=29.429e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 270 0 0 {name=l58 sig_type=std_logic lab=ER1}
+C {sg13g2_pr/rsil.sym} 800 300 0 0 {name=RR1 w=1e-6 l=49.96e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 270 0 0 {name=l58 sig_type=std_logic lab=ER1S}
 C {lab_pin.sym} 800 330 0 0 {name=l59 sig_type=std_logic lab=VSS}
-T {215 ohm rsil tracks RE1} 840 280 0 0 0.2 0.2 {}
+T {365 ohm rsil tracks RE1; its TC also makes up the Widlar current falling short of PTAT} 840 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 150 0 0 {name=RCOMP1 w=0.5e-6 l=134.346e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 120 0 0 {name=l60 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 600 180 0 0 {name=l61 sig_type=std_logic lab=BR1}
@@ -151,22 +134,10 @@ C {sg13g2_pr/rppd.sym} 1200 650 0 0 {name=RDROP2 w=1e-6 l=38.192e-6 model=rppd b
 C {lab_pin.sym} 1200 620 0 0 {name=l90 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 1200 680 0 0 {name=l91 sig_type=std_logic lab=CR3}
 T {10 k drop} 1240 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1200 900 0 0 {name=QR3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1220 870 0 0 {name=l92 sig_type=std_logic lab=CR3}
-C {lab_pin.sym} 1180 900 0 0 {name=l93 sig_type=std_logic lab=BR3}
-C {lab_pin.sym} 1220 930 0 0 {name=l94 sig_type=std_logic lab=ER3}
-C {lab_pin.sym} 1220 900 0 0 {name=l95 sig_type=std_logic lab=VSS}
-T {replica of Q3} 1240 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1100 0 0 {name=RR3 w=1e-6 l=13.192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1070 0 0 {name=l96 sig_type=std_logic lab=ER3}
 C {lab_pin.sym} 1200 1130 0 0 {name=l97 sig_type=std_logic lab=VSS}
 T {3.5 k rppd tracks RE3} 1240 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 900 700 0 0 {name=QR2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 920 670 0 0 {name=l98 sig_type=std_logic lab=CR2}
-C {lab_pin.sym} 880 700 0 0 {name=l99 sig_type=std_logic lab=BR2}
-C {lab_pin.sym} 920 730 0 0 {name=l100 sig_type=std_logic lab=ER2}
-C {lab_pin.sym} 920 700 0 0 {name=l101 sig_type=std_logic lab=VSS}
-T {replica of Q2} 940 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 950 0 0 {name=RX2 w=1e-6 l=5.115e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 920 0 0 {name=l102 sig_type=std_logic lab=ER2}
 C {lab_pin.sym} 900 980 0 0 {name=l103 sig_type=std_logic lab=BR3}
@@ -195,3 +166,142 @@ C {lab_pin.sym} 1400 880 0 0 {name=l115 sig_type=std_logic lab=BDET}
 C {sg13g2_pr/rppd.sym} 1600 1050 0 0 {name=RDET w=1e-6 l=18.962e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1020 0 0 {name=l116 sig_type=std_logic lab=EDET}
 C {lab_pin.sym} 1600 1080 0 0 {name=l117 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 0 1500 0 0 {name=QA1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 1470 0 0 {name=lqa1c sig_type=std_logic lab=NA}
+C {lab_pin.sym} -20 1500 0 0 {name=lqa1b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 20 1530 0 0 {name=lqa1e sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1500 0 0 {name=lqa1s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 150 1500 0 0 {name=QA2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 170 1470 0 0 {name=lqa2c sig_type=std_logic lab=NA}
+C {lab_pin.sym} 130 1500 0 0 {name=lqa2b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 170 1530 0 0 {name=lqa2e sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 170 1500 0 0 {name=lqa2s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 300 1500 0 0 {name=QA3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 320 1470 0 0 {name=lqa3c sig_type=std_logic lab=NA}
+C {lab_pin.sym} 280 1500 0 0 {name=lqa3b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 320 1530 0 0 {name=lqa3e sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 1500 0 0 {name=lqa3s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 450 1500 0 0 {name=QA4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 470 1470 0 0 {name=lqa4c sig_type=std_logic lab=NA}
+C {lab_pin.sym} 430 1500 0 0 {name=lqa4b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 470 1530 0 0 {name=lqa4e sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 470 1500 0 0 {name=lqa4s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 600 1500 0 0 {name=QA5 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 1470 0 0 {name=lqa5c sig_type=std_logic lab=NA}
+C {lab_pin.sym} 580 1500 0 0 {name=lqa5b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 620 1530 0 0 {name=lqa5e sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 1500 0 0 {name=lqa5s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 750 1500 0 0 {name=QA6 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 770 1470 0 0 {name=lqa6c sig_type=std_logic lab=NA}
+C {lab_pin.sym} 730 1500 0 0 {name=lqa6b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 770 1530 0 0 {name=lqa6e sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 770 1500 0 0 {name=lqa6s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 900 1500 0 0 {name=QA7 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 920 1470 0 0 {name=lqa7c sig_type=std_logic lab=NA}
+C {lab_pin.sym} 880 1500 0 0 {name=lqa7b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 920 1530 0 0 {name=lqa7e sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 1500 0 0 {name=lqa7s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1050 1500 0 0 {name=QA8 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1070 1470 0 0 {name=lqa8c sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1030 1500 0 0 {name=lqa8b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1070 1530 0 0 {name=lqa8e sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1070 1500 0 0 {name=lqa8s sig_type=std_logic lab=VSS}
+T {Widlar diode, 8 units: each npn13G2 draws its own area} 0 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 1700 0 0 {name=QB1 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 20 1670 0 0 {name=lqb1c sig_type=std_logic lab=WB}
+C {lab_pin.sym} -20 1700 0 0 {name=lqb1b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 20 1730 0 0 {name=lqb1e sig_type=std_logic lab=EW}
+C {lab_pin.sym} 20 1700 0 0 {name=lqb1s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 150 1700 0 0 {name=QB2 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 170 1670 0 0 {name=lqb2c sig_type=std_logic lab=WB}
+C {lab_pin.sym} 130 1700 0 0 {name=lqb2b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 170 1730 0 0 {name=lqb2e sig_type=std_logic lab=EW}
+C {lab_pin.sym} 170 1700 0 0 {name=lqb2s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 300 1700 0 0 {name=QB3 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 320 1670 0 0 {name=lqb3c sig_type=std_logic lab=WB}
+C {lab_pin.sym} 280 1700 0 0 {name=lqb3b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 320 1730 0 0 {name=lqb3e sig_type=std_logic lab=EW}
+C {lab_pin.sym} 320 1700 0 0 {name=lqb3s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 450 1700 0 0 {name=QB4 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 470 1670 0 0 {name=lqb4c sig_type=std_logic lab=WB}
+C {lab_pin.sym} 430 1700 0 0 {name=lqb4b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 470 1730 0 0 {name=lqb4e sig_type=std_logic lab=EW}
+C {lab_pin.sym} 470 1700 0 0 {name=lqb4s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 600 1700 0 0 {name=QB5 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 620 1670 0 0 {name=lqb5c sig_type=std_logic lab=WB}
+C {lab_pin.sym} 580 1700 0 0 {name=lqb5b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 620 1730 0 0 {name=lqb5e sig_type=std_logic lab=EW}
+C {lab_pin.sym} 620 1700 0 0 {name=lqb5s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 750 1700 0 0 {name=QB6 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 770 1670 0 0 {name=lqb6c sig_type=std_logic lab=WB}
+C {lab_pin.sym} 730 1700 0 0 {name=lqb6b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 770 1730 0 0 {name=lqb6e sig_type=std_logic lab=EW}
+C {lab_pin.sym} 770 1700 0 0 {name=lqb6s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 900 1700 0 0 {name=QB7 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 920 1670 0 0 {name=lqb7c sig_type=std_logic lab=WB}
+C {lab_pin.sym} 880 1700 0 0 {name=lqb7b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 920 1730 0 0 {name=lqb7e sig_type=std_logic lab=EW}
+C {lab_pin.sym} 920 1700 0 0 {name=lqb7s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1050 1700 0 0 {name=QB8 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 1070 1670 0 0 {name=lqb8c sig_type=std_logic lab=WB}
+C {lab_pin.sym} 1030 1700 0 0 {name=lqb8b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1070 1730 0 0 {name=lqb8e sig_type=std_logic lab=EW}
+C {lab_pin.sym} 1070 1700 0 0 {name=lqb8s sig_type=std_logic lab=VSS}
+T {Widlar output, 8 units of Nx=8 for the 8:1 ratio} 0 1620 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 1900 0 0 {name=QR11 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 1870 0 0 {name=lqr11c sig_type=std_logic lab=CR1}
+C {lab_pin.sym} -20 1900 0 0 {name=lqr11b sig_type=std_logic lab=BR1}
+C {lab_pin.sym} 20 1930 0 0 {name=lqr11e sig_type=std_logic lab=ER1}
+C {lab_pin.sym} 20 1900 0 0 {name=lqr11s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 150 1900 0 0 {name=QR12 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 170 1870 0 0 {name=lqr12c sig_type=std_logic lab=CR1}
+C {lab_pin.sym} 130 1900 0 0 {name=lqr12b sig_type=std_logic lab=BR1}
+C {lab_pin.sym} 170 1930 0 0 {name=lqr12e sig_type=std_logic lab=ER1}
+C {lab_pin.sym} 170 1900 0 0 {name=lqr12s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 300 1900 0 0 {name=QR13 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 320 1870 0 0 {name=lqr13c sig_type=std_logic lab=CR1}
+C {lab_pin.sym} 280 1900 0 0 {name=lqr13b sig_type=std_logic lab=BR1}
+C {lab_pin.sym} 320 1930 0 0 {name=lqr13e sig_type=std_logic lab=ER1}
+C {lab_pin.sym} 320 1900 0 0 {name=lqr13s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 450 1900 0 0 {name=QR14 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 470 1870 0 0 {name=lqr14c sig_type=std_logic lab=CR1}
+C {lab_pin.sym} 430 1900 0 0 {name=lqr14b sig_type=std_logic lab=BR1}
+C {lab_pin.sym} 470 1930 0 0 {name=lqr14e sig_type=std_logic lab=ER1}
+C {lab_pin.sym} 470 1900 0 0 {name=lqr14s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 600 1900 0 0 {name=QR15 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 1870 0 0 {name=lqr15c sig_type=std_logic lab=CR1}
+C {lab_pin.sym} 580 1900 0 0 {name=lqr15b sig_type=std_logic lab=BR1}
+C {lab_pin.sym} 620 1930 0 0 {name=lqr15e sig_type=std_logic lab=ER1}
+C {lab_pin.sym} 620 1900 0 0 {name=lqr15s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 750 1900 0 0 {name=QR16 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 770 1870 0 0 {name=lqr16c sig_type=std_logic lab=CR1}
+C {lab_pin.sym} 730 1900 0 0 {name=lqr16b sig_type=std_logic lab=BR1}
+C {lab_pin.sym} 770 1930 0 0 {name=lqr16e sig_type=std_logic lab=ER1}
+C {lab_pin.sym} 770 1900 0 0 {name=lqr16s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 900 1900 0 0 {name=QR17 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 920 1870 0 0 {name=lqr17c sig_type=std_logic lab=CR1}
+C {lab_pin.sym} 880 1900 0 0 {name=lqr17b sig_type=std_logic lab=BR1}
+C {lab_pin.sym} 920 1930 0 0 {name=lqr17e sig_type=std_logic lab=ER1}
+C {lab_pin.sym} 920 1900 0 0 {name=lqr17s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1050 1900 0 0 {name=QR18 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1070 1870 0 0 {name=lqr18c sig_type=std_logic lab=CR1}
+C {lab_pin.sym} 1030 1900 0 0 {name=lqr18b sig_type=std_logic lab=BR1}
+C {lab_pin.sym} 1070 1930 0 0 {name=lqr18e sig_type=std_logic lab=ER1}
+C {lab_pin.sym} 1070 1900 0 0 {name=lqr18s sig_type=std_logic lab=VSS}
+T {Q1 replica, 8 units} 0 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 2100 0 0 {name=QR2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 2070 0 0 {name=lqr21c sig_type=std_logic lab=CR2}
+C {lab_pin.sym} -20 2100 0 0 {name=lqr21b sig_type=std_logic lab=BR2}
+C {lab_pin.sym} 20 2130 0 0 {name=lqr21e sig_type=std_logic lab=ER2}
+C {lab_pin.sym} 20 2100 0 0 {name=lqr21s sig_type=std_logic lab=VSS}
+T {Q2 replica, one unit: its current follows Vbe, so a density step would not track} 0 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 2300 0 0 {name=QR3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 2270 0 0 {name=lqr31c sig_type=std_logic lab=CR3}
+C {lab_pin.sym} -20 2300 0 0 {name=lqr31b sig_type=std_logic lab=BR3}
+C {lab_pin.sym} 20 2330 0 0 {name=lqr31e sig_type=std_logic lab=ER3}
+C {lab_pin.sym} 20 2300 0 0 {name=lqr31s sig_type=std_logic lab=VSS}
+T {Q3 replica, one unit: 3.5 k already takes its area error down fourfold} 0 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 1900 0 0 {name=RX1 w=1e-6 l=1.32e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 1870 0 0 {name=lrx1a sig_type=std_logic lab=ER1}
+C {lab_pin.sym} 1400 1930 0 0 {name=lrx1b sig_type=std_logic lab=ER1S}
+T {rppd takes up VT ln 8 of the units' lower density} 1440 1880 0 0 0.2 0.2 {}
