@@ -10,8 +10,11 @@ from lna.spice_data import DataError, read_wrdata
 DUT = "xdut"
 
 
-def probe_names(directory):
-    """The deck's VCE probes in the order it declares them, checked against its netlist."""
+def probe_names(directory, probe_text=None):
+    """The VCE probes in the order they are declared, checked against the run's netlist.
+
+    The probes are the run's own deck's unless probe_text gives another deck's.
+    """
     directory = Path(directory)
     deck = directory / "run.sp"
     if not deck.is_file():
@@ -21,9 +24,9 @@ def probe_names(directory):
     cells = directory / "cells.spice"
     if cells.is_file():
         netlist_text = cells.read_text() + "\n" + deck_text
-    probe_pairs = probes(deck_text)
+    probe_pairs = probes(deck_text if probe_text is None else probe_text)
     if not probe_pairs:
-        raise DataError("run.sp: no 'let vce_NAME = v(C) - v(E)' probes")
+        raise DataError("no 'let vce_NAME = v(C) - v(E)' probes")
     missing = unprobed(npn_devices(netlist_text, DUT), probe_pairs)
     if missing:
         listed = ", ".join(f"{device.path} ({device.collector}, {device.emitter})" for device in missing[:8])
@@ -42,4 +45,5 @@ def figures(directory):
     names = probe_names(directory)
     vce_max, _ = worst(directory, "headroom.dat", names)
     vce_noref, _ = worst(directory, "headroom_noref.dat", names)
-    return {"vce_max_v": vce_max, "vce_max_noref_v": vce_noref}
+    vce_open, _ = worst(directory, "headroom_open.dat", names)
+    return {"vce_max_v": vce_max, "vce_max_noref_v": vce_noref, "vce_max_iref_open_v": vce_open}

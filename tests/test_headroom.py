@@ -58,11 +58,12 @@ def test_unclosed_subcircuit_fails():
         npn_devices(CELLS.replace(".ends\n.subckt mid", ".subckt mid"), "xdut")
 
 
-def write_run(directory, peaks, noref=(0.1, 0.2)):
+def write_run(directory, peaks, noref=(0.1, 0.2), open_reference=(0.3, 0.05)):
     (directory / "run.sp").write_text(DECK)
     (directory / "cells.spice").write_text(CELLS)
     time = np.linspace(0, 10e-9, 2001)
-    for name, values in (("headroom.dat", peaks), ("headroom_noref.dat", noref)):
+    for name, values in (("headroom.dat", peaks), ("headroom_noref.dat", noref),
+                         ("headroom_open.dat", open_reference)):
         write_wrdata_file(directory / name, "time", time,
                           [(probe, peak * np.sin(2 * np.pi * 6e8 * time) ** 2)
                            for probe, peak in zip(("vce_leaf", "vce_mid"), values)])
@@ -76,6 +77,7 @@ def test_post_prints_the_largest_in_both_orders(tmp_path, peaks, expected):
     figures = printed_figures(result.stdout)
     assert figures["vce_max_v"] == pytest.approx(expected, abs=1e-3)
     assert figures["vce_max_noref_v"] == pytest.approx(0.2, abs=1e-3)
+    assert figures["vce_max_iref_open_v"] == pytest.approx(0.3, abs=1e-3)
 
 
 def test_post_fails_on_an_unprobed_device(tmp_path):
@@ -88,5 +90,12 @@ def test_post_fails_on_an_unprobed_device(tmp_path):
 def test_post_fails_on_a_truncated_file(tmp_path):
     write_run(tmp_path, (1.0, 1.0))
     truncate_last_line(tmp_path / "headroom.dat")
+    result = run_post("headroom", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def test_post_fails_without_the_open_reference_case(tmp_path):
+    write_run(tmp_path, (1.0, 1.0))
+    (tmp_path / "headroom_open.dat").unlink()
     result = run_post("headroom", tmp_path)
     assert result.returncode != 0 and result.stdout == ""

@@ -24,13 +24,13 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -200 -400 0 0 {name=MG l=1u w=4u ng=1 m=1 model=s
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.2p ad=1.2p ps=4.6u pd=4.6u}
 C {lab_pin.sym} -180 -430 0 0 {name=l14 sig_type=std_logic lab=HG}
 C {lab_pin.sym} -220 -400 0 0 {name=l15 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} -180 -370 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -180 -370 0 0 {name=l16 sig_type=std_logic lab=HS}
 C {lab_pin.sym} -180 -400 0 0 {name=l17 sig_type=std_logic lab=VSS}
-T {on while IREF flows} -160 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -200 -650 0 0 {name=RG w=0.5e-6 l=192.038e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {sinks about 8 uA while IREF flows} -160 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -200 -650 0 0 {name=RG w=0.5e-6 l=288.055e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -680 0 0 {name=l18 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} -200 -620 0 0 {name=l19 sig_type=std_logic lab=HG}
-T {100 k gate pull-up} -160 -670 0 0 0.2 0.2 {}
+T {500 k gate pull-up: MG's 8 uA takes the gate to ground} -160 -670 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 -400 0 0 {name=CDEC model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -430 0 0 {name=l20 sig_type=std_logic lab=VCCA}
 C {lab_pin.sym} 200 -370 0 0 {name=l21 sig_type=std_logic lab=VSS}
@@ -74,10 +74,12 @@ C {lab_pin.sym} 1180 -400 0 0 {name=l49 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1220 -370 0 0 {name=l50 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 1220 -400 0 0 {name=l51 sig_type=std_logic lab=VCCA}
 T {one unit to stage 2 replica} 1240 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 -150 0 0 {name=RDROP1 w=1e-6 l=18.962e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 -180 0 0 {name=l52 sig_type=std_logic lab=NREF1}
-C {lab_pin.sym} 800 -120 0 0 {name=l53 sig_type=std_logic lab=CR1}
-T {5 k drop splits the replica stack} 840 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 800 -150 0 0 {name=QDR1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 820 -180 0 0 {name=lqdr1c sig_type=std_logic lab=NREF1}
+C {lab_pin.sym} 780 -150 0 0 {name=lqdr1b sig_type=std_logic lab=NREF1}
+C {lab_pin.sym} 820 -120 0 0 {name=lqdr1e sig_type=std_logic lab=CR1}
+C {lab_pin.sym} 820 -150 0 0 {name=lqdr1s sig_type=std_logic lab=VSS}
+T {diode splits the replica stack and, unlike a resistor, still drops a Vbe while the replica starts} 840 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 800 300 0 0 {name=RR1 w=1e-6 l=49.96e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 270 0 0 {name=l58 sig_type=std_logic lab=ER1S}
 C {lab_pin.sym} 800 330 0 0 {name=l59 sig_type=std_logic lab=VSS}
@@ -130,10 +132,12 @@ C {lab_pin.sym} 1900 300 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2100 100 0 0 {name=CD2 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 70 0 0 {name=l88 sig_type=std_logic lab=VCAS2}
 C {lab_pin.sym} 2100 130 0 0 {name=l89 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1200 650 0 0 {name=RDROP2 w=1e-6 l=38.192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 620 0 0 {name=l90 sig_type=std_logic lab=VB2}
-C {lab_pin.sym} 1200 680 0 0 {name=l91 sig_type=std_logic lab=CR3}
-T {10 k drop} 1240 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1200 650 0 0 {name=QDR3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1220 620 0 0 {name=lqdr3c sig_type=std_logic lab=VB2}
+C {lab_pin.sym} 1180 650 0 0 {name=lqdr3b sig_type=std_logic lab=VB2}
+C {lab_pin.sym} 1220 680 0 0 {name=lqdr3e sig_type=std_logic lab=CR3}
+C {lab_pin.sym} 1220 650 0 0 {name=lqdr3s sig_type=std_logic lab=VSS}
+T {diode drop, as QDR1} 1240 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1100 0 0 {name=RR3 w=1e-6 l=13.192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1070 0 0 {name=l96 sig_type=std_logic lab=ER3}
 C {lab_pin.sym} 1200 1130 0 0 {name=l97 sig_type=std_logic lab=VSS}
@@ -305,3 +309,15 @@ C {sg13g2_pr/rppd.sym} 1400 1900 0 0 {name=RX1 w=1e-6 l=1.32e-6 model=rppd body=
 C {lab_pin.sym} 1400 1870 0 0 {name=lrx1a sig_type=std_logic lab=ER1}
 C {lab_pin.sym} 1400 1930 0 0 {name=lrx1b sig_type=std_logic lab=ER1S}
 T {rppd takes up VT ln 8 of the units' lower density} 1440 1880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -400 -650 0 0 {name=RSS w=1e-6 l=38.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 -680 0 0 {name=lrss1 sig_type=std_logic lab=HS}
+C {lab_pin.sym} -400 -620 0 0 {name=lrss2 sig_type=std_logic lab=VSS}
+T {60 k source degeneration: a defined gate current with IREF, almost none from the 1 M leak of an absent reference} -580 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -600 -400 0 0 {name=CM model=cap_cmim w=57.75e-6 l=57.75e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -600 -430 0 0 {name=lcm1 sig_type=std_logic lab=HG}
+C {lab_pin.sym} -600 -370 0 0 {name=lcm2 sig_type=std_logic lab=VCCA}
+T {3.75 pF Miller soft start: VCCA rises at about 2 V/us, slower than every bias filter} -780 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -800 -400 0 0 {name=CGS model=cap_cmim w=115.5e-6 l=115.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -800 -430 0 0 {name=lcgs1 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} -800 -370 0 0 {name=lcgs2 sig_type=std_logic lab=HG}
+T {12 pF holds the gate at VCC through a fast VCC edge} -980 -300 0 0 0.2 0.2 {}
