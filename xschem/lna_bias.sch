@@ -210,7 +210,7 @@ C {lab_pin.sym} 1070 1470 0 0 {name=lqa8c sig_type=std_logic lab=NA}
 C {lab_pin.sym} 1030 1500 0 0 {name=lqa8b sig_type=std_logic lab=NA}
 C {lab_pin.sym} 1070 1530 0 0 {name=lqa8e sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1070 1500 0 0 {name=lqa8s sig_type=std_logic lab=VSS}
-T {Widlar diode, 8 units: each npn13G2 draws its own area} 0 1420 0 0 0.2 0.2 {}
+T {Widlar diode, 16 units: each npn13G2 draws its own area} 0 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 1700 0 0 {name=QB1 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 20 1670 0 0 {name=lqb1c sig_type=std_logic lab=WB}
 C {lab_pin.sym} -20 1700 0 0 {name=lqb1b sig_type=std_logic lab=NA}
@@ -251,7 +251,7 @@ C {lab_pin.sym} 1070 1670 0 0 {name=lqb8c sig_type=std_logic lab=WB}
 C {lab_pin.sym} 1030 1700 0 0 {name=lqb8b sig_type=std_logic lab=NA}
 C {lab_pin.sym} 1070 1730 0 0 {name=lqb8e sig_type=std_logic lab=EW}
 C {lab_pin.sym} 1070 1700 0 0 {name=lqb8s sig_type=std_logic lab=VSS}
-T {Widlar output, 8 units of Nx=8 for the 8:1 ratio} 0 1620 0 0 0.2 0.2 {}
+T {Widlar output, 16 units of Nx=8 for the 8:1 ratio} 0 1620 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 1900 0 0 {name=QR11 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 1870 0 0 {name=lqr11c sig_type=std_logic lab=CR1}
 C {lab_pin.sym} -20 1900 0 0 {name=lqr11b sig_type=std_logic lab=BR1}
@@ -321,3 +321,83 @@ C {sg13g2_pr/cap_cmim.sym} -800 -400 0 0 {name=CGS model=cap_cmim w=115.5e-6 l=1
 C {lab_pin.sym} -800 -430 0 0 {name=lcgs1 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} -800 -370 0 0 {name=lcgs2 sig_type=std_logic lab=HG}
 T {12 pF holds the gate at VCC through a fast VCC edge} -980 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1200 1500 0 0 {name=QA9 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1220 1470 0 0 {name=lqa9c sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1180 1500 0 0 {name=lqa9b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1220 1530 0 0 {name=lqa9e sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 1500 0 0 {name=lqa9s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1350 1500 0 0 {name=QA10 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1370 1470 0 0 {name=lqa10c sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1330 1500 0 0 {name=lqa10b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1370 1530 0 0 {name=lqa10e sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1370 1500 0 0 {name=lqa10s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1500 1500 0 0 {name=QA11 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1520 1470 0 0 {name=lqa11c sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1480 1500 0 0 {name=lqa11b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1520 1530 0 0 {name=lqa11e sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 1500 0 0 {name=lqa11s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1650 1500 0 0 {name=QA12 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1670 1470 0 0 {name=lqa12c sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1630 1500 0 0 {name=lqa12b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1670 1530 0 0 {name=lqa12e sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1670 1500 0 0 {name=lqa12s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1800 1500 0 0 {name=QA13 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1820 1470 0 0 {name=lqa13c sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1780 1500 0 0 {name=lqa13b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1820 1530 0 0 {name=lqa13e sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 1500 0 0 {name=lqa13s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1950 1500 0 0 {name=QA14 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1970 1470 0 0 {name=lqa14c sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1930 1500 0 0 {name=lqa14b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1970 1530 0 0 {name=lqa14e sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1970 1500 0 0 {name=lqa14s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2100 1500 0 0 {name=QA15 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2120 1470 0 0 {name=lqa15c sig_type=std_logic lab=NA}
+C {lab_pin.sym} 2080 1500 0 0 {name=lqa15b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 2120 1530 0 0 {name=lqa15e sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 1500 0 0 {name=lqa15s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2250 1500 0 0 {name=QA16 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2270 1470 0 0 {name=lqa16c sig_type=std_logic lab=NA}
+C {lab_pin.sym} 2230 1500 0 0 {name=lqa16b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 2270 1530 0 0 {name=lqa16e sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2270 1500 0 0 {name=lqa16s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1200 1700 0 0 {name=QB9 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 1220 1670 0 0 {name=lqb9c sig_type=std_logic lab=WB}
+C {lab_pin.sym} 1180 1700 0 0 {name=lqb9b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1220 1730 0 0 {name=lqb9e sig_type=std_logic lab=EW}
+C {lab_pin.sym} 1220 1700 0 0 {name=lqb9s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1350 1700 0 0 {name=QB10 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 1370 1670 0 0 {name=lqb10c sig_type=std_logic lab=WB}
+C {lab_pin.sym} 1330 1700 0 0 {name=lqb10b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1370 1730 0 0 {name=lqb10e sig_type=std_logic lab=EW}
+C {lab_pin.sym} 1370 1700 0 0 {name=lqb10s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1500 1700 0 0 {name=QB11 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 1520 1670 0 0 {name=lqb11c sig_type=std_logic lab=WB}
+C {lab_pin.sym} 1480 1700 0 0 {name=lqb11b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1520 1730 0 0 {name=lqb11e sig_type=std_logic lab=EW}
+C {lab_pin.sym} 1520 1700 0 0 {name=lqb11s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1650 1700 0 0 {name=QB12 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 1670 1670 0 0 {name=lqb12c sig_type=std_logic lab=WB}
+C {lab_pin.sym} 1630 1700 0 0 {name=lqb12b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1670 1730 0 0 {name=lqb12e sig_type=std_logic lab=EW}
+C {lab_pin.sym} 1670 1700 0 0 {name=lqb12s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1800 1700 0 0 {name=QB13 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 1820 1670 0 0 {name=lqb13c sig_type=std_logic lab=WB}
+C {lab_pin.sym} 1780 1700 0 0 {name=lqb13b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1820 1730 0 0 {name=lqb13e sig_type=std_logic lab=EW}
+C {lab_pin.sym} 1820 1700 0 0 {name=lqb13s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1950 1700 0 0 {name=QB14 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 1970 1670 0 0 {name=lqb14c sig_type=std_logic lab=WB}
+C {lab_pin.sym} 1930 1700 0 0 {name=lqb14b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 1970 1730 0 0 {name=lqb14e sig_type=std_logic lab=EW}
+C {lab_pin.sym} 1970 1700 0 0 {name=lqb14s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2100 1700 0 0 {name=QB15 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 2120 1670 0 0 {name=lqb15c sig_type=std_logic lab=WB}
+C {lab_pin.sym} 2080 1700 0 0 {name=lqb15b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 2120 1730 0 0 {name=lqb15e sig_type=std_logic lab=EW}
+C {lab_pin.sym} 2120 1700 0 0 {name=lqb15s sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 2250 1700 0 0 {name=QB16 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 2270 1670 0 0 {name=lqb16c sig_type=std_logic lab=WB}
+C {lab_pin.sym} 2230 1700 0 0 {name=lqb16b sig_type=std_logic lab=NA}
+C {lab_pin.sym} 2270 1730 0 0 {name=lqb16e sig_type=std_logic lab=EW}
+C {lab_pin.sym} 2270 1700 0 0 {name=lqb16s sig_type=std_logic lab=VSS}
