@@ -16,7 +16,7 @@ DRAWN := lna_input_stage lna_output_stage
 GDS := $(DRAWN:%=build/gds/%.gds)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlist logic layout layout-png test pytest signoff iip3 crossings calibrate clean
+.PHONY: all netlist logic layout extracted layout-png test pytest signoff iip3 crossings calibrate clean
 
 all: netlist logic layout
 	$(PYTHON) scripts/summary.py $(CONFIG)
@@ -42,6 +42,15 @@ build/gds/%.gds: layout/%.py layout/common.py build/xschem/%.spice
 	$(KLAYOUT) -r layout/$*.py
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
 
+# each block bench loads its stage with the other stage as drawn
+EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+extracted: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice signoff/%.toml
+	@rm -f $@
+	signoff extract signoff/$*.toml $*
+	@test -s $@ || { echo "no extracted netlist for $*"; exit 1; }
+
 layout-png: $(GDS)
 	$(KLAYOUT) -r scripts/layout_png.py
 
@@ -50,7 +59,7 @@ $(LOGIC): rtl/lna_test_ctrl.sv flow/synth.tcl flow/spice_netlist.py
 	TMPDIR=/tmp yosys -q -c flow/synth.tcl
 	@test -s $@ || { echo "yosys wrote no netlist"; exit 1; }
 
-test: netlist logic layout
+test: netlist logic layout extracted
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/lna_input_stage.toml
 	signoff run signoff/lna_output_stage.toml

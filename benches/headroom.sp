@@ -30,7 +30,7 @@ xrep_riso rep_riso 0 0 rppd w=2e-6 l=1.28e-6 m=1 b=0
 vrep_rb1 rep_rb1 0 10m
 xrep_rb1 rep_rb1 0 0 rppd w=0.5e-6 l=4.54e-6 m=1 b=0
 vrep_re3 rep_re3 0 100m
-xrep_re3 rep_re3 0 0 rppd w=20e-6 l=1.085e-6 m=1 b=0
+xrep_re3 rep_re3 0 0 rppd w=20e-6 l=1.195e-6 m=1 b=0
 vrep_re2 rep_re2 0 1
 xrep_re2 rep_re2 0 0 rppd w=2e-6 l=8.96e-6 m=1 b=0
 vrep_rc2 rep_rc2 0 1

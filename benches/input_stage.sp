@@ -1,7 +1,7 @@
-* Input stage S-parameters, 0.1 to 20 GHz, from a 50 ohm source into the output stage
+* Input stage S-parameters, 0.1 to 20 GHz, from a 50 ohm source into the drawn output stage
 .include $ROOT/benches/supplies.inc
 .include $ROOT/build/xschem/lna_bias.spice
-.include $ROOT/build/xschem/lna_output_stage.spice
+.include $ROOT/build/extracted/lna_output_stage.spice
 .include $ROOT/build/xschem/lna_test_mux.spice
 .include $ROOT/build/xschem/lna_detector.spice
 

@@ -1,7 +1,7 @@
-* Output stage S-parameters, 0.1 to 20 GHz, behind the input stage and into the 50 ohm port
+* Output stage S-parameters, 0.1 to 20 GHz, behind the drawn input stage and into the 50 ohm port
 .include $ROOT/benches/supplies.inc
 .include $ROOT/build/xschem/lna_bias.spice
-.include $ROOT/build/xschem/lna_input_stage.spice
+.include $ROOT/build/extracted/lna_input_stage.spice
 .include $ROOT/build/xschem/lna_test_mux.spice
 .include $ROOT/build/xschem/lna_detector.spice
 

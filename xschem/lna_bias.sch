@@ -80,7 +80,7 @@ C {lab_pin.sym} 780 -150 0 0 {name=lqdr1b sig_type=std_logic lab=NREF1}
 C {lab_pin.sym} 820 -120 0 0 {name=lqdr1e sig_type=std_logic lab=CR1}
 C {lab_pin.sym} 820 -150 0 0 {name=lqdr1s sig_type=std_logic lab=VSS}
 T {diode splits the replica stack and, unlike a resistor, still drops a Vbe while the replica starts} 840 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 800 300 0 0 {name=RR1 w=1e-6 l=49.96e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 800 300 0 0 {name=RR1 w=1e-6 l=57.46e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 270 0 0 {name=l58 sig_type=std_logic lab=ER1S}
 C {lab_pin.sym} 800 330 0 0 {name=l59 sig_type=std_logic lab=VSS}
 T {365 ohm rsil tracks RE1; its TC also makes up the Widlar current falling short of PTAT} 840 280 0 0 0.2 0.2 {}

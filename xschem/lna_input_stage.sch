@@ -54,10 +54,10 @@ C {sg13g2_pr/rppd.sym} 600 -450 0 0 {name=RC1 w=4e-6 l=3.575e-6 model=rppd body=
 C {lab_pin.sym} 600 -480 0 0 {name=l30 sig_type=std_logic lab=VCCA}
 C {lab_pin.sym} 600 -420 0 0 {name=l31 sig_type=std_logic lab=OUT}
 T {250 ohm load, 0.7 V drop at 2.9 mA} 640 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 -250 0 0 {name=RF1 w=2e-6 l=2.67e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -250 0 0 {name=RF1 w=2e-6 l=2.55e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -280 0 0 {name=l32 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 900 -220 0 0 {name=l33 sig_type=std_logic lab=F1}
-T {380 ohm shunt feedback sets Zin near 50} 940 -270 0 0 0.2 0.2 {}
+T {360 ohm shunt feedback: Zin near 50, S11 margin at slow_hot} 940 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 -50 0 0 {name=CF1 model=cap_cmim w=21.6e-6 l=21.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -80 0 0 {name=l34 sig_type=std_logic lab=FBO}
 C {lab_pin.sym} 900 -20 0 0 {name=l35 sig_type=std_logic lab=F1}
