@@ -43,13 +43,13 @@ save $nodes
 alter @vcc[pwl] = [ 0 $supply 1 $supply ]
 alter @vdd[pwl] = [ 0 $logic_supply 1 $logic_supply ]
 alter @iref[pwl] = [ 0 0 50n 0 60n 100u ]
-tran 1n 3u 0 5n
+tran 1n 4u 0 5n
 wrdata powerup_iref_step.dat $nodes
 
 * VCC ramps in 50 ns with IREF on and VDD up
 alter @vcc[pwl] = [ 0 0 50n 0 100n $supply ]
 alter @iref[pwl] = [ 0 100u 1 100u ]
-tran 1n 3u 0 5n
+tran 1n 4u 0 5n
 wrdata powerup_vcc_ramp.dat $nodes
 
 * VDD first, VCC 500 ns later
