@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first cut, with its cause and fix. Figures are
+Each entry is a failure met while designing, with its cause and fix. Figures are
 from schematic netlists, from the prototype decks or from ``signoff sim`` at the named corner.
 
 Gain fell 2.2 dB from 27 C to 85 C
@@ -130,6 +130,108 @@ Test-pin prediction over mismatch at slow_hot
   for Q1's own bias mismatch, which moves the reading by 4 to 5 % one sigma. The detector's own
   offset was 0.92 mV one sigma over ten samples at tt (``detector`` bench, ``det_offset_mv``,
   run before the vbb pull-down was added). This row stays open.
+
+Output stage set the IIP3
+  On the first cut the IM3 on MID sat 49.7 dB under the tones and on OUT 38.4 dB under them
+  (core two-tone deck, tt, schematic), so about three quarters of the output IM3 came from the
+  output stage. Moving VCAS2 by 0.15 V either way or halving CC12 changed IIP3 by under 0.1 dB,
+  so neither the cascode's headroom nor the beat on MID was the cause. RL2 is now 150 ohm, RE3
+  19 ohm and RF2 330 ohm, which gave 1 dB at tt and slow_cold. The attempts, including one that
+  failed badly, are in ``doc/attempts/iip3.rst``.
+
+A current bleed into the cascode made IIP3 4 dB worse
+  Feeding 2.7 mA into Q3's collector from VCCA let RL2 rise to 300 ohm, but Q4 at half the
+  current let its emitter swing 43 mV with IM3 only 12 dB down, and IIP3 fell to -15.1 dBm at
+  tt (core two-tone deck, schematic). The bleed was dropped.
+
+MIM bottom plates took 0.8 dB of S21 at slow_hot
+  With estimates of the five RF bottom plates (about 0.165 fF per um of perimeter, so 38 fF for
+  58 x 58 um) added to the schematic, S21 at slow_hot fell from 13.34 to 12.52 dB, S11 rose to
+  -6.55 dB and NF to 5.0 dB (core deck, schematic). Each plate cost 0.1 to 0.2 dB. The interstage
+  and feedback MIMs shrank (CC12 to 1.2 pF, CF1 and CF2 to 0.7 pF, COUT to 2.5 pF), Q1C and Q4
+  shrank to Nx=5 and Nx=6, and a 3.5 pF bypass across RE1 (CE1) lets the degeneration fade above
+  about 5 GHz. CE1 alone gave 1 dB of S21 and 0.6 dB of NF at slow_hot for 0.5 dB of IIP3 at tt.
+  With Q1 10 % up and RF1 at 360 ohm, the extracted core gives 13.66 dB at slow_hot
+  (``signoff sim sparam``, extracted, commit d4a25d0).
+
+Lighter load made the input match worse
+  The input stage's block bench first loaded it with the output stage's schematic, which has no
+  wire loads, and read S11 of -6.6 dB at slow_hot where the whole IP read -7.4 dB. The shunt
+  feedback gives Zin an inductive part as the stage's gain rolls off, and a lighter MID rolls off
+  later. Each block bench now loads its stage with the other stage as drawn (``make extracted``).
+
+Temperature limiting function received NaN
+  ngspice prints this once in every operating point, followed by gmin stepping. The first Newton
+  step starts with every node at 0 V, where each npn13G2 dissipates nothing and the self-heating
+  limiter of its model divides zero by zero. A lone npn13G2 with 0 V across it shows the same, and
+  with 0.8 V across it neither message appears. Gmin stepping then converges, so we leave it.
+
+Input pair's base taps ran to Q1A's collector
+  The first input-stage layout shorted FBI to E1 in LVS. Q1A is drawn mirrored and its pin bars
+  were read after the mirror, so the taps meant for its base bar crossed its emitter stubs. The
+  script now reads pin bars in the PCell's own order and transforms them afterwards.
+
+F2 merged with IN in the output stage
+  LVS joined F2 to IN in the first output-stage layout, because F2's TopMetal1 run to CF2 crossed
+  CC12's top plate. CF2 now sits above CC12 and is reached from above it.
+
+Extracted core lost 0.47 dB of S21 at slow_hot
+  With the core as first drawn (first-cut sizes), S21 at slow_hot fell from 13.53 dB on the
+  schematic without wire loads to 13.06 dB extracted. Removing the extracted capacitance net by
+  net put 0.28 dB at the input node, where the bottom plates of CIN and CF1 added 45 fF, 0.12 dB
+  on RFOUT (COUT's bottom plate), 0.08 dB at the output stage's input and 0.05 dB on its OUT. The
+  bottom plates of CIN, CF1, CC12 and CF2 moved off the bases of Q1 and Q2, onto RFIN, F1, IN and
+  F2, which gave back 0.06 dB.
+
+Headroom bench probed Q1A and Q1B by name
+  The extraction renames devices that share all their nets, so @q...xq1a failed on the drawn core.
+  Q1's and Q3's collector currents now come from node voltages across RE1, RISO, RB1, RE3, RE2,
+  RC2 and RB2, each valued by a kit copy biased in the deck, and the post checks each copy's size
+  against the netlist. On the schematic at slow_hot the new currents agree with the device probes
+  within 0.01 %.
+
+RF1 fault no longer reached the drawn core
+  tests/faults/rf1_half_width.patch narrows RF1 in the schematic, but with build = "make netlist"
+  the extracted core kept the old RF1. The layout reads RF1's width from the netlist, so the
+  fault's build is now "make netlist layout".
+
+S21 spread over mismatch came mostly from the bias
+  Over ten fixed-seed samples at slow_hot the first cut's S21 ran from 12.46 to 13.84 dB (sigma
+  0.40 dB, ``sparam``, schematic). Raising one instance's area by 10 % at a time showed that the
+  Widlar pair (0.21 and 0.18 dB) and the Q1 replica (0.16 dB) mattered as much as the core's own
+  Q3 (0.17 dB), because each replica set its current through an undegenerated Vbe. QA and QB are
+  now 16 unit instances a side, QR1 is eight units, and the mirror PMOS are 80 by 2 um, since MOS
+  mismatch alone gave 0.15 dB of sigma. On the extracted core the ten samples now run from 13.36
+  to 14.14 dB (sigma 0.22 dB, ``signoff sim sparam --samples 10``, commit d4a25d0). Splitting Q3
+  into five Nx=2 and Q1 into four Nx=5 took the schematic's sigma to 0.14 dB, and is left for a
+  later layout revision because the row holds without it.
+
+Replica units changed the temperature slope
+  Eight QR1 units lower its Vbe by VT ln 8, which an rppd in its emitter takes up. The Widlar
+  current falls short of PTAT at 85 C, so that drop lagged and VB1 ran 3.6 mV low at slow_hot,
+  with Q1 4 % low. Splitting QR2 was worse: its current follows Vbe through its bleed, and VB2
+  fell 11 mV at slow_hot, which cost 0.3 dB of S21. QR2 and QR3 stay single units, and RR1 is
+  rsil beside the rppd RX1, which holds VB1 within 1.5 mV of the first cut from -20 to 85 C.
+
+IREF stepping on put 2.6 V on Q4
+  The header gate was pulled down within nanoseconds, and VCCA rose in about 15 ns while the
+  cascode bases lagged on their 30 ns filters. Q4 reached 2.62 V at tt (``powerup``, schematic,
+  first cut). MG is now a 23 uA sink degenerated by 10 k, a 5 pF Miller capacitor from the gate to
+  VCCA sets the ramp, and 20 pF from the gate to VCC holds the header off through a 50 ns VCC
+  edge. VCCA now comes up in about 2 us, and the largest VCE over the four power-up cases is
+  1.33 V at slow_hot (``powerup``, schematic, commit 2cba2ab).
+
+A large gate pull-up let the reference leak turn the header on
+  A first soft start used a 1 Mohm gate pull-up with 100 k in MG's drain. The reference's 1 Mohm
+  leak put 0.64 V on the IREF pin, MG conducted enough to pull the gate 1 V below VCC, and VCCA
+  reached 2.73 V with no bias. With the resistor in MG's source and a 150 k pull-up, the leak
+  leaves VCCA at 0.36 V and every VCE under 0.72 V.
+
+Replicas saw the whole core supply while the bias started
+  At slow_cold, QR1 and QR3 reached 1.58 V while VCC passed about 1.6 V. The mirror sat in triode
+  and pulled NREF1 and VB2 up to VCCA before the replica bases reached two Vbe, and the 5 k and
+  10 k dropping resistors dropped nothing without current. They are now diode-connected npn13G2
+  (QDR1, QDR3), which still drop about 0.6 V at microamps.
 
 Open in this revision
   The ``signoff run`` of commit 0c73d46 met every locked row that has a bench, at every corner,

@@ -107,3 +107,35 @@ item stands in ``signoff/pending``.
        base bias (vbb) and its tail both hang from the switched rail, so they go off with it.
      - ``sparam`` bench on the whole IP, and the ``detector`` bench's off-state supply current
        and IN capacitance (``det_off_current_ua``, ``det_cin_off_*``).
+   * - R4
+     - IIP3 of the first cut was -11.7 dBm at tt and -13.6 dBm at slow_cold (two-tone, schematic),
+       against -10 dBm at every corner. The output stage made about three quarters of the IM3,
+       and only 55 % of Q3's signal current reached the load.
+     - serious
+     - RL2 150 ohm, RE3 19 ohm and RF2 330 ohm. A bleed into the cascode and a larger RE1 were
+       tried and dropped. The plan's -9.5 dBm is not reached.
+     - ``make iip3 CORNER=...`` (outside CI) and ``doc/attempts/iip3.rst``. The ``iip3`` row waits
+       for the model and stands in ``signoff/pending``.
+   * - R5
+     - S21 at slow_hot had 0.39 dB of margin on the schematic, which left out the MIM bottom
+       plates and the real wiring. Estimated plates alone took it under 13 dB.
+     - serious
+     - Smaller MIMs with their bottom plates off the bases, lighter cascodes, a bypass across RE1,
+       Q1 10 % up. The core is drawn and every RF bench simulates its extraction.
+     - ``sparam``, ``noise`` and ``stability`` on the extracted core at every corner, and the
+       block configurations ``signoff/lna_input_stage.toml`` and ``signoff/lna_output_stage.toml``.
+   * - R6
+     - Each replica and the Widlar pair were single npn13G2 instances, each with its own 10 %
+       area mismatch, so S21 over ten samples at slow_hot ran from 12.46 to 13.84 dB.
+     - serious
+     - Widlar pair from 16 units a side, QR1 from eight units, longer mirror PMOS.
+     - Project row ``s21_min_mismatch_slow_hot`` (ten samples at slow_hot, extracted core).
+   * - R7
+     - With VCC at 2.75 V and IREF stepping on, VCCA rose in 15 ns while the cascode bases lagged,
+       and Q4 saw 2.61 V. The headroom bench starts from an operating point and never saw it.
+     - serious
+     - Soft-started header (degenerated gate sink, Miller capacitor), diode-connected drops in the
+       replica stacks.
+     - ``powerup`` bench at every corner at 2.75 V (IREF step, VCC ramp, either supply first) with
+       the project row ``vce_max_powerup``, and the ``headroom`` bench's open-reference case
+       (``vce_max_iref_open``).
