@@ -48,15 +48,15 @@ signoff: netlist logic
 iip3: netlist logic
 	signoff sim benches/outside_ci.toml twotone --corner tt
 
-# test-pin law constants from the detector bench and one whole-IP testmode run at tt
+# test-pin law constants from the detector bench and one whole-IP testmode run, both at tt
+CALIBRATION_RUNS := build/signoff/uwb_lna_extra.sim.detector+testmode/spec
+SIM_JOBS ?= 2
+
 calibrate: netlist logic
-	signoff sim benches/outside_ci.toml detector --corner tt --samples 0
-	@# a missed row exits non-zero, and the readings are what we calibrate on
-	@rm -f build/signoff/uwb_lna.sim.testmode/spec/testmode/tt/testmode_readings.json
-	signoff sim $(CONFIG) testmode --corner tt --samples 0 || true
+	signoff sim benches/outside_ci.toml detector testmode --corner tt -j $(SIM_JOBS)
 	$(PYTHON) scripts/calibrate_testpin.py \
-	  --detector build/signoff/uwb_lna_extra.sim.detector/spec/detector/tt/run.log \
-	  --testmode build/signoff/uwb_lna.sim.testmode/spec/testmode/tt/testmode_readings.json
+	  --detector $(CALIBRATION_RUNS)/detector/tt/run.log \
+	  --testmode $(CALIBRATION_RUNS)/testmode/tt/testmode_readings.json
 
 clean:
 	rm -rf build

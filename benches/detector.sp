@@ -10,18 +10,24 @@ VENP ENP 0 PWL(0 1 2n 1 2.3n 0 90n 0 90.3n 1)
 BEN EN_SRC 0 V = v(VCC)*({en_off} + {wake}*v(ENP))
 RENN EN_SRC EN_N 1k
 
-* bias sink, an npn mirror from an ideal 20 uA reference
-VREF REFSUP 0 {vdd}
-IREF REFSUP NB 20u
-XQB1 NB NB EB1 0 npn13G2 Nx=1
-XRB1 EB1 0 0 rppd w=2e-6 l=20e-6 m=1 b=0
-XQB2 IBIAS NB EB2 0 npn13G2 Nx=1
-XRB2 EB2 0 0 rppd w=2e-6 l=20e-6 m=1 b=0
+* IBIAS and the switched supply come from the IP's own bias network with the core loading it,
+* so that the zero level and degeneration voltage that the calibration reads are those of the IP
+VREFSUP REFSUP 0 {vdd}
+IREF REFSUP IREF 100u
+RREF REFSUP IREF 1meg
+XBIAS IREF VCC IBIAS 0 VCCA VB1 VCAS1 VB2 VCAS2 lna_bias
+XIN RFIN FB1 FB1 VB1 VCAS1 MID ISENSE VCCA 0 lna_input_stage
+XOUT MID FB2 FB2 VB2 VCAS2 RFOUT VCCA 0 lna_output_stage
+RCOREIN RFIN 0 50
+CCOREIN RFIN 0 50f
+RCOREOUT RFOUT 0 50
+CCOREOUT RFOUT 0 50f
+VDETSUP VCCA VDET 0
 
 * 50 ohm source, RFOUT termination and pad
 * wake=0: 6 GHz staircase of 20, 45 and 70 mV at IN, 50 ns each
 * wake=1: a steady 45 mV at IN throughout
-VENV ENV 0 PWL(0 0 1n 0 2n 40.88m 51n 40.88m 52n 91.98m 101n 91.98m 102n 143.1m 151n 143.1m)
+VENV ENV 0 PWL(0 0 1n 0 2n 40.88m 51.5n 40.88m 52.5n 91.98m 101.5n 91.98m 102.5n 143.1m 151n 143.1m)
 BSRC SRC 0 V = (v(ENV)*(1-{wake}) + 91.98m*{wake})*sin(2*3.141592653589793*6e9*time)
 VAC SRC RSIDE dc 0 ac 1
 RSRC RSIDE RF 50
@@ -34,23 +40,24 @@ RMUX DET TEST 200
 RMETER TEST 0 1meg
 CMETER TEST 0 20p
 
-X1 IN DET IBIAS EN_N VCC 0 lna_detector
+X1 IN DET IBIAS EN_N VDET 0 lna_detector
 
 * every npn13G2 of the detector sits in one of two arrays that share collector and emitter nodes:
 * QDET1-24 between col_det and emit_det, QREF1-96 between mirror and emit_ref
-.save v(test) v(in) v(det) v(x1.base_det) v(x1.col_det) v(x1.emit_det) v(x1.mirror) v(x1.emit_ref) v(x1.tail) i(vcc) i(vprobe)
+.save v(test) v(in) v(det) v(x1.base_det) v(x1.col_det) v(x1.emit_det) v(x1.mirror) v(x1.emit_ref) v(x1.tail) i(vdetsup) i(vprobe)
 
 .control
 * no-tone DET level and pair-input gain (DET per volt between the two bases) of the nominal tt run
-* at 2.5 V, for the input-referred offset of mismatch samples
-let v0_ref = 4.480e-3
-let gain_ref = 0.560
+* at 2.5 V, for the input-referred offset of mismatch samples; the gain is the step in DET for
+* 1 mV in series with RBASEDET
+let v0_ref = 1.612e-3
+let gain_ref = 0.524
 
 * operating point, detector on, no tone
 op
 let det_zero_mv = v(test)*1e3
 let det_offset_mv = (v(test) - v0_ref)/gain_ref*1e3
-let det_current_ma = -i(vcc)*1e3
+let det_current_ma = i(vdetsup)*1e3
 let det_w_mv = (v(x1.emit_det) - v(x1.tail))*1e3
 let det_vce_on_v = max(v(x1.col_det) - v(x1.emit_det), v(x1.mirror) - v(x1.emit_ref))
 print det_zero_mv det_offset_mv det_current_ma det_w_mv det_vce_on_v
@@ -92,7 +99,7 @@ set vce_tone = "$&vce"
 alterparam en_off=1
 reset
 op
-let det_off_current_ua = -i(vcc)*1e6
+let det_off_current_ua = i(vdetsup)*1e6
 print det_off_current_ua
 let vce = max(v(x1.col_det) - v(x1.emit_det), v(x1.mirror) - v(x1.emit_ref))
 set vce_off = "$&vce"

@@ -2,8 +2,9 @@
 """Fix the test-pin law's constants from typical-corner runs and write lna/testpin_cal.json.
 
 The detector's own constants (tap ratio, degeneration voltage, zero level) come from the
-detector bench's log at tt. The conversion gain is then solved so that the law returns the
-true S21 of one whole-IP testmode run at tt, given as JSON:
+detector bench's log at tt, where the detector hangs on the IP's own bias network and core. The
+conversion gain is then solved so that the law returns the true S21 of one whole-IP testmode run
+at tt, given as JSON:
 
     {"corner": "tt", "temp_c": 27, "v_det": 0.0101, "v_isense": 0.0352, "s21_db": 14.8}
 
