@@ -61,8 +61,8 @@ let ie2 = (v(xdut.xip.vcca) - v(xdut.xip.xout.c2)) / rc2_ohm + (v(xdut.xip.vb2) 
 let iq3 = v(xdut.xip.xout.e3) / re3_ohm - ie2 + v(xdut.xip.xout.b3) / re2_ohm
 let iq1_ma = 1e3 * iq1
 let iq3_ma = 1e3 * iq3
-let iq1_error_pct = 100 * (iq1 / (2.86e-3 * kelvin / 300.15) - 1)
-let iq3_error_pct = 100 * (iq3 / (5.36e-3 * kelvin / 300.15) - 1)
+let iq1_error_pct = 100 * (iq1 / (3.15e-3 * kelvin / 300.15) - 1)
+let iq3_error_pct = 100 * (iq3 / (5.2e-3 * kelvin / 300.15) - 1)
 echo "iq1_ma = $&iq1_ma"
 echo "iq3_ma = $&iq3_ma"
 echo "iq1_error_pct = $&iq1_error_pct"
