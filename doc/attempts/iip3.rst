@@ -40,10 +40,25 @@ cascode's emitter swing 43 mV with IM3 only 12 dB under the tones, and that dist
 the output. An hv PMOS current source was ruled out on paper, because 3 mA at 0.3 V of overdrive
 needs about 1000 um of width and near 1 pF on OUT.
 
-Attempt 3: the current that stage 1 and 2 get
----------------------------------------------
+Attempt 3: the revision as drawn
+--------------------------------
 
-See the revision's final run below.
+Attempt 1's output stage with Q3 near 5.2 mA, Q1 10 % up (3.2 mA at tt), RF1 at 360 ohm, the
+smaller MIMs, Q1C and Q4 at Nx=5 and Nx=6, and the 3.5 pF bypass across RE1 that the S21 margin
+at slow_hot needed. ``make iip3`` on the whole IP with the extracted core (commit 0968cc7)
+gives -11.11 dBm at tt, with 14.42 dB of gain, and -12.72 dBm at slow_cold, with 14.57 dB.
+The supply power at tt is near 25 mW, so about 1 mW is left under the limit.
+
+Why the row is out of reach here
+--------------------------------
+
+IIP3 is the output intercept less the gain. The gain cannot fall, because S21 at slow_hot
+keeps only about 0.6 dB over its 13 dB limit once extracted, and the output intercept is set by
+Q3's current, which the 26 mW limit at tt caps near 5.5 mA. Holding the bias at its tt value
+down to -20 C (the Widlar resistor scaled by 253/300 at slow_cold, trial above) is worth about
+1.2 dB at slow_cold, which would leave slow_cold near -11.5 dBm, still 1.5 dB short of -10 dBm
+and 2 dB short of the plan's -9.5 dBm. The row stays pending with the drawn revision's figures,
+-11.11 dBm at tt and -12.72 dBm at slow_cold.
 
 Other levers tried
 ------------------
