@@ -3,13 +3,16 @@ dantest-uwb-lna datasheet
 
 dantest-uwb-lna is a two-stage low-noise amplifier for 3.1 to 10.6 GHz on IHP SG13G2, built
 without inductors. Resistive shunt feedback matches both ports to 50 ohm. The first stage is a
-common-emitter npn13G2 pair (two Nx=10 devices) with a cascode, and the second is a
+common-emitter npn13G2 pair (two Nx=10 devices) with a cascode and a capacitor across its
+emitter resistor that lets the degeneration fade above about 5 GHz, and the second is a
 Darlington-Cascode, a follower that drives a common-emitter and cascode pair. A bias network
 takes a 100 uA reference and sets the currents through replicas that track temperature. A test
 mode lets a tester with one 6 GHz source estimate the gain from a single DC pin.
 
-Every figure below comes from schematic netlists simulated with ngspice through ``signoff``.
-Nothing is extracted yet, and the amplifier core is not drawn.
+The amplifier core (both stages with their feedback) is drawn, and every figure marked
+extracted comes from its extracted netlist, with the bias network, detector, multiplexer, level
+shifters and logic simulated from their schematics. Figures marked schematic depend on those
+blocks. Every simulation is ngspice through ``signoff``.
 
 Pins
 ----
@@ -63,93 +66,146 @@ Least and greatest over the four locked corners (typical, slow process at 2.25 V
 
 .. list-table::
    :header-rows: 1
-   :widths: 44 12 12 10 22
+   :widths: 36 10 10 8 18 18
 
    * - Parameter
      - Least
      - Greatest
      - Unit
      - Limit
+     - Source
    * - S21, least in band
-     - 13.39
-     - 14.75
+     - 13.66
+     - 14.83
      - dB
      - at least 13
+     - extracted
+   * - S21, least in band, ten mismatch samples at slow_hot
+     - 13.36
+     - 14.14
+     - dB
+     - at least 13
+     - extracted
    * - Flatness of S21 in band
-     - 0.33
-     - 0.70
+     - 0.16
+     - 0.40
      - dB
      - 
+     - extracted
    * - Noise figure, greatest in band
-     - 3.24
-     - 4.52
+     - 3.28
+     - 4.36
      - dB
      - at most 5
+     - extracted
    * - S11, greatest in band
-     - -12.07
-     - -9.52
+     - -8.20
+     - -7.70
      - dB
      - at most -7
+     - extracted
    * - S22, greatest in band
-     - -12.57
-     - -11.46
+     - -10.56
+     - -9.18
      - dB
      - at most -8
+     - extracted
    * - Rollett K, least from 0.1 to 20 GHz
-     - 4.92
-     - 5.32
+     - 3.53
+     - 3.66
      - 
      - above 1
+     - extracted
    * - Magnitude of delta, greatest from 0.1 to 20 GHz
-     - 0.89
      - 0.93
+     - 0.96
      - 
      - below 1
+     - extracted
    * - Phase margin of the input loop
-     - 133.8
-     - 137.6
+     - 124.6
+     - 148.2
      - deg
      - at least 45
+     - extracted
    * - Phase margin of the output loop
-     - 142.5
-     - 146.6
+     - 128.4
+     - 130.8
      - deg
      - at least 45
+     - extracted
    * - Transient gain, three tones at -40 dBm each
-     - 13.32
-     - 14.66
+     - 13.62
+     - 14.77
      - dB
      - at least 13
+     - extracted
    * - Largest VCE of any npn13G2 at 2.75 V
-     - 1.32
+     - 1.29
      - 1.40
      - V
      - at most 1.5
+     - schematic
    * - Largest VCE at 2.75 V without IREF
-     - 0.60
-     - 0.75
+     - 0.51
+     - 0.69
      - V
      - at most 1.5
+     - schematic
+   * - Largest VCE at 2.75 V with the IREF pin open
+     - 0.01
+     - 0.38
+     - V
+     - at most 1.5
+     - schematic
+   * - Largest VCE at power-up, 2.75 V
+     - 1.22
+     - 1.32
+     - V
+     - at most 1.5
+     - schematic
    * - Test-pin prediction error at 6 GHz
      - 0
-     - 0.39
+     - 0.41
      - dB
      - at most 1
+     - schematic
+   * - Same, ten mismatch samples at tt, worst
+     - 
+     - 0.35
+     - dB
+     - at most 1
+     - schematic
+   * - Same, ten mismatch samples at slow_hot, worst
+     - 
+     - 0.45
+     - dB
+     - at most 1
+     - schematic
    * - Supply power at tt, detector on
      - 
-     - 24.67
+     - 24.75
      - mW
      - at most 26
-   * - IIP3 at 6 GHz, tt (two-tone, outside CI)
+     - schematic
+   * - Supply power at tt, ten mismatch samples
+     - 23.11
+     - 25.68
+     - mW
      - 
-     - -11.7
+     - schematic
+   * - IIP3 at 6 GHz (two-tone, outside CI)
+     - -12.72
+     - -11.11
      - dBm
      - at least -10
+     - extracted
 
-The figures come from the ``signoff run`` of commit 0c73d46 in a clean clone, except IIP3,
-which is ``make iip3`` on the same commit. The test-pin prediction misses over mismatch at
-slow_hot (1.06 dB worst of ten samples) and IIP3 misses its limit; both stand in
-``signoff/pending``.
+The figures come from the ``signoff run`` of commit 2a623a4 in a clean clone, except IIP3, which
+is ``make iip3`` at tt and slow_cold on commit 0968cc7, whose circuit is the same. Figures marked
+schematic involve the bias network, detector or multiplexer, which are not drawn, with the
+extracted core. IIP3 misses its limit and stands in ``signoff/pending`` with its attempts in
+``doc/attempts/iip3.rst``.
 
 Curves
 ------
@@ -161,6 +217,27 @@ Curves
 .. figure:: img/noise.png
 
    Noise figure from a 50 ohm source at the four corners.
+
+Both plots are made by ``scripts/datasheet_plots.py`` from ``signoff sim`` runs of the extracted
+core.
+
+Layout
+------
+
+.. figure:: img/lna_input_stage.png
+
+   lna_input_stage, 156 by 85 um: CIN on the left, Q1A and Q1B mirrored about the input line with
+   Q1C above them, RF1 and CF1 beside the cascode, RE1 and RISO on the right and CE1 beyond the
+   substrate ties. Area 13,287 um2.
+
+.. figure:: img/lna_output_stage.png
+
+   lna_output_stage, 113 by 92 um, with Q3 and Q4 together and the feedback pair RF2 and CF2
+   beside them. Area 10,468 um2.
+
+Each stage passes the kit's DRC and matches its schematic in LVS (``signoff run`` of
+``signoff/lna_input_stage.toml`` and ``signoff/lna_output_stage.toml``, SIGNOFF PASS). The images
+come from ``make layout-png``.
 
 Test mode
 ---------
@@ -198,4 +275,6 @@ within 60 ns of its enable at every corner (``detector`` bench, schematic).
 The detector follows VT ln I0(A/VT) for a tone of amplitude A at its base. The tester inverts
 this law at the test temperature, scales its zero level and gain by the current-sense
 reading, and takes one constant, the conversion gain, from a single calibration at typical
-(``make calibrate``, which writes ``lna/testpin_cal.json``).
+(``make calibrate``, which writes ``lna/testpin_cal.json``). The detector's no-tone output is
+1.6 mV at tt, set by a copy mirror of 5 over 21 degenerated units, so that the current-sense
+reading moves the prediction by only about 0.03 dB for each percent of Q1's own current error.

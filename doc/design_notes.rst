@@ -233,18 +233,102 @@ Replicas saw the whole core supply while the bias started
   10 k dropping resistors dropped nothing without current. They are now diode-connected npn13G2
   (QDR1, QDR3), which still drop about 0.6 V at microamps.
 
+Test-pin prediction over mismatch followed the current sense
+  In the ``signoff run`` of commit 0c73d46 the law's rms error over ten samples was 0.36 dB at tt
+  and 0.59 dB at slow_hot, against an S21 spread of 0.40 and 0.41 dB. Runs of the bias network,
+  core and detector without the logic (ten fixed seeds, schematic) showed that the tone response
+  follows the pair's equations within 0.05 dB once a part's own zero level and degeneration
+  voltage are known. The zero level was 3.7 mV at tt and 5.5 mV at slow_hot, and the law scales it
+  by the current sense, which Q1's own mismatch moves by about 4 % one sigma. The copy mirror is
+  now 5 copies over 21 diodes of 20u/1u units over 12 k each, which puts the zero at 1.6 mV and
+  cuts the law's leverage on the current sense from 0.060 to 0.034 dB per percent at slow_hot.
+  In the ``signoff run`` of commit 2a623a4 (extracted core) the law's rms error over ten samples
+  is 0.18 dB at tt and 0.25 dB at slow_hot, against an S21 spread of 0.21 and 0.20 dB, with the
+  worst sample at 0.35 and 0.45 dB. The samples read high on average (0.10 dB at tt, 0.16 dB at
+  slow_hot) while the nominal runs do not, and the cause is not found.
+
+Calibration took the detector's constants from an ideal bias sink
+  The detector bench fed IBIAS from an ideal 20 uA mirror, while the IP's bias network gives
+  about 16.5 uA at tt. The calibration's zero level and degeneration voltage were therefore 21 %
+  above the IP's, and the fitted conversion gain absorbed the difference at tt only. The bench
+  now hangs the detector on lna_bias with both core stages loading it, and reads 1.61 mV and
+  34.9 mV, within 0.1 % of the IP (``detector``, tt, schematic).
+
+Detector bench stopped at 101 ns
+  With the core in the detector bench, the transient stopped with "timestep too small" at
+  101 ns, the corner of the staircase's second step, with gear at maxord 2, with an 8 ps maximum
+  step and with a 1 ohm sense resistor in place of the 0 V source. Moving the staircase's corners
+  0.5 ns later cleared it (``detector``, tt, schematic).
+
+make calibrate passed over a failed run
+  The target ran testmode in the project configuration, which exits non-zero for a missed row as
+  well as for a failed run, so it carried ``|| true`` and relied on a missing readings file.
+  Testmode now also stands in benches/outside_ci.toml, which has no rows, and the target runs it
+  there with the detector bench, so its exit code is the runs' own.
+
+Supply power over mismatch
+  Over the ten testmode samples at tt the supply power runs from 23.11 to 25.68 mW (sigma
+  0.62 mW), against 21.8 to 26.14 mW on the first cut (``signoff run`` of commit 2a623a4).
+
+Crossings outside the locked corners
+  ``make crossings`` runs the cases that no locked corner covers, on the extracted core and the
+  schematic of the rest (commit 2a623a4, run once outside CI).
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 40 12 12 12 12 12
+
+     * - Case
+       - S21 (dB)
+       - S11 (dB)
+       - S22 (dB)
+       - NF (dB)
+       - VCE (V)
+     * - fast_cold: ff, bcs passives, 2.75 V, -20 C
+       - 15.11
+       - -8.81
+       - -10.39
+       - 2.88
+       - 1.35
+     * - fast_hot_low: ff, bcs passives, 2.25 V, 85 C
+       - 13.76
+       - -8.14
+       - -10.59
+       - 4.01
+       - 1.06
+     * - ss and wcs HBT with bcs resistors and capacitors, 2.25 V, 85 C
+       - 12.48
+       - -7.49
+       - -10.25
+       - 4.85
+       -
+     * - ff and bcs HBT with wcs resistors and capacitors, 2.75 V, -20 C
+       - 16.16
+       - -8.90
+       - -9.48
+       - 2.57
+       -
+
+  The slow-HBT case with fast passives misses the S21 limit by 0.52 dB. Low-end resistors lower
+  RL2 and RC1 and with them the gain, while the slow HBT has its lowest ft at 85 C. It is not
+  mended in this revision and stands in ``signoff/pending``. The level shifters at VDD 1.08 V
+  and VCC 2.75 V (ss, -20 C) switch within 3.8 ns, reach 2.75 V and 0 V, and stay off while
+  VDD is low (``level_shifter`` bench, schematic).
+
 Open in this revision
-  The ``signoff run`` of commit 0c73d46 met every locked row that has a bench, at every corner,
-  on the schematic. Still open are the test-pin prediction over mismatch at slow_hot (above),
-  IIP3, which ``make iip3`` puts at -11.7 dBm at tt (whole IP, schematic) against -10 dBm, the
-  model, the logic flow and the drawn core. The output stage alone has a noise figure of
-  6.9 dB from 50 ohm at tt and 8.3 dB at slow_hot (``stage2_noise``, schematic, this
-  revision), against the plan's 4.5 dB, yet the whole IP meets 5 dB
-  at every corner (4.52 dB worst, slow_hot). S21 at slow_hot has 0.39 dB of margin on the
-  schematic, which extraction will eat into.
+  The ``signoff run`` of commit 2a623a4 (extracted core) meets every locked row that has a bench,
+  at every corner, and both block configurations end in SIGNOFF PASS. Its fault check failed
+  because the RF1 patch no longer applied after a resize of RF1, and the patch was made again. Still open are IIP3
+  (-11.11 dBm at tt and -12.72 dBm at slow_cold, ``make iip3``, with three attempts in
+  ``doc/attempts/iip3.rst``), the model, the logic flow, the slow-HBT crossing with fast
+  passives, and the test-pin law's tracking at slow_hot (above). The thinnest margins are S11
+  at slow_hot (-7.70 dB against -7 dB) and S21 at slow_hot (13.66 dB against 13 dB). The
+  multiplexer's own block bench still runs in no configuration; the powerup bench shows that
+  TEST stays within 17 mV while the supplies come up.
 
 CPU time
-  User CPU time of one run at tt, taken with ``/usr/bin/time`` around ``signoff sim`` while a
-  whole ``signoff run`` shared the machine: ``function`` 188 s, ``headroom`` 258 s and
-  ``testmode`` 290 s. The whole ``.ci/run`` took 23.6 minutes of wall time and 153 minutes of
-  CPU time on eight cores.
+  The ``.ci/run`` of commit 2a623a4 in a clean clone took 34 minutes of wall time on eight cores,
+  while ``make crossings`` and the datasheet plots shared the machine for its first 15 minutes.
+  The spec check alone took 29 minutes, most of it in the twenty testmode mismatch runs on the
+  extracted core (about six CPU minutes each at slow_hot). ``powerup`` takes about 50 s of CPU a
+  corner.

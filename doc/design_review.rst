@@ -98,8 +98,8 @@ item stands in ``signoff/pending``.
      - serious
      - Mismatch samples at ``slow_hot`` as a project row. The arrays stay at 24 and 96 units
        (0.6 mV one sigma from the HBTs), because more detecting units would load the tap.
-     - Project row ``test_prediction_mismatch_slow_hot``, ten samples. It misses (1.06 dB,
-       one of ten samples over 1 dB) and stands in ``signoff/pending``.
+     - Project row ``test_prediction_mismatch_slow_hot``, ten samples. Met since R8 (0.45 dB
+       worst, ``signoff run`` of commit 2a623a4).
    * - R3
      - S22 can pass on the core alone while the idle detector's tap capacitor spoils it in the IP.
      - serious
@@ -139,3 +139,17 @@ item stands in ``signoff/pending``.
      - ``powerup`` bench at every corner at 2.75 V (IREF step, VCC ramp, either supply first) with
        the project row ``vce_max_powerup``, and the ``headroom`` bench's open-reference case
        (``vce_max_iref_open``).
+   * - R8
+     - The test-pin law scaled the detector's zero level and slope by the current-sense reading,
+       which assumes that the detector's tail and Q1 share one current error. Q1's own mismatch
+       breaks that: over ten samples at slow_hot the law's rms error was 0.59 dB, where the
+       nominal S21 for every part gave 0.41 dB.
+     - serious
+     - The detector's zero level falls from 3.7 to 1.6 mV with a copy mirror of 5 over 21
+       degenerated units, so the current sense moves the prediction about half as much. The
+       detector bench now runs on the IP's own bias network, so the calibration's constants match
+       the IP. The rows are met, but over ten samples at slow_hot the law's rms error (0.25 dB)
+       is still above the S21 spread (0.20 dB), so the readings do not yet beat a nominal guess
+       there. This stands in ``signoff/pending``.
+     - ``test_prediction_mismatch`` (tt) and ``test_prediction_mismatch_slow_hot``, ten samples
+       each, and the rms comparison in the design notes.

@@ -53,7 +53,7 @@ T {cascode, Nx=5 keeps MID light} 340 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 -450 0 0 {name=RC1 w=4e-6 l=3.575e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -480 0 0 {name=l30 sig_type=std_logic lab=VCCA}
 C {lab_pin.sym} 600 -420 0 0 {name=l31 sig_type=std_logic lab=OUT}
-T {250 ohm load, 0.7 V drop at 2.9 mA} 640 -470 0 0 0.2 0.2 {}
+T {250 ohm load, 0.8 V drop at 3.2 mA} 640 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 -250 0 0 {name=RF1 w=2e-6 l=2.55e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -280 0 0 {name=l32 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 900 -220 0 0 {name=l33 sig_type=std_logic lab=F1}

@@ -16,27 +16,33 @@ IREF -> lna_bias (core header, PTAT replicas, cascode bases) -> lna_detector
 
 ## Results
 
-Schematic netlists, least and greatest over the four locked corners (typical; slow process at
-2.25 V and -20 C or 85 C; fast process at 2.75 V and 85 C), from the `signoff run` of commit
-0c73d46 in a clean clone. Nothing is extracted yet.
+Least and greatest over the four locked corners (typical; slow process at 2.25 V and -20 C or
+85 C; fast process at 2.75 V and 85 C), from the `signoff run` of commit 2a623a4 in a clean clone.
+The amplifier core (lna_input_stage and lna_output_stage) is drawn, and every bench simulates its
+extraction. The bias network, detector, multiplexer, level shifters and logic are simulated from
+their schematics, so rows that depend on them are marked schematic.
 
-| Figure | Limit | Result | Run |
-|---|---|---|---|
-| S21, least from 3.1 to 10.6 GHz | at least 13 dB | 13.39 dB (slow_hot) to 14.75 dB | sparam |
-| Noise figure, greatest in band | at most 5 dB | 3.24 to 4.52 dB (slow_hot) | noise |
-| S11, greatest in band | at most -7 dB | -12.07 to -9.52 dB (slow_hot) | sparam |
-| S22, greatest in band | at most -8 dB | -12.57 to -11.46 dB (slow_cold) | sparam |
-| Rollett K, least from 0.1 to 20 GHz | above 1 | 4.92 (slow_cold) to 5.32 | sparam |
-| Magnitude of delta, greatest from 0.1 to 20 GHz | below 1 | 0.89 to 0.93 (fast_hot) | sparam |
-| Phase margin, input and output loops | at least 45 deg | 133.8 deg (input, slow_hot) and up | stability |
-| Transient gain, least of 3.1, 6 and 10.6 GHz tones at -40 dBm | at least 13 dB | 13.32 dB (slow_hot) to 14.66 dB | function, logic as kit transistors |
-| Largest VCE of any npn13G2 at 2.75 V, modes 00, 01, 10 | at most 1.5 V | 1.32 to 1.40 V (fast_hot) | headroom |
-| Largest VCE at 2.75 V with IREF off | at most 1.5 V | 0.60 to 0.75 V | headroom |
-| Test-pin prediction of S21 at 6 GHz | within 1.0 dB | 0 (tt, calibration) to 0.39 dB (slow_cold) | testmode |
-| Same, ten mismatch samples at tt | within 1.0 dB | 0.65 dB worst | testmode |
-| Same, ten mismatch samples at slow_hot (project row) | within 1.0 dB | 1.06 dB worst, one sample over, open | testmode |
-| Supply power at tt, detector on | at most 26 mW | 24.67 mW | testmode |
-| IIP3 at 6 GHz, tt | at least -10 dBm | -11.7 dBm, open | make iip3 (outside CI) |
+| Figure | Limit | Result | Source | Run |
+|---|---|---|---|---|
+| S21, least from 3.1 to 10.6 GHz | at least 13 dB | 13.66 dB (slow_hot) to 14.83 dB | extracted | sparam |
+| Same, ten mismatch samples at slow_hot (project row) | at least 13 dB | 13.36 dB worst | extracted | sparam |
+| Noise figure, greatest in band | at most 5 dB | 3.28 to 4.36 dB (slow_hot) | extracted | noise |
+| S11, greatest in band | at most -7 dB | -8.20 to -7.70 dB (slow_hot) | extracted | sparam |
+| S22, greatest in band | at most -8 dB | -10.56 to -9.18 dB (slow_cold) | extracted | sparam |
+| Rollett K, least from 0.1 to 20 GHz | above 1 | 3.53 (slow_cold) to 3.66 | extracted | sparam |
+| Magnitude of delta, greatest from 0.1 to 20 GHz | below 1 | 0.93 to 0.96 (fast_hot) | extracted | sparam |
+| Phase margin, input and output loops | at least 45 deg | 124.6 deg (input, fast_hot) and up | extracted | stability |
+| Transient gain, least of 3.1, 6 and 10.6 GHz tones at -40 dBm | at least 13 dB | 13.62 dB (slow_hot) to 14.77 dB | extracted core, logic as kit transistors | function |
+| Largest VCE of any npn13G2 at 2.75 V, modes 00, 01, 10 | at most 1.5 V | 1.29 to 1.40 V (fast_hot) | extracted core, schematic bias | headroom |
+| Largest VCE at 2.75 V with IREF off, and with the pin open | at most 1.5 V | 0.69 V and 0.38 V worst | extracted core, schematic bias | headroom |
+| Largest VCE at power-up, 2.75 V (project row) | at most 1.5 V | 1.22 to 1.32 V (fast_hot) | extracted core, schematic bias | powerup |
+| Test-pin prediction of S21 at 6 GHz | within 1.0 dB | 0 (tt, calibration) to 0.41 dB (slow_cold) | schematic test path | testmode |
+| Same, ten mismatch samples at tt | within 1.0 dB | 0.35 dB worst | schematic test path | testmode |
+| Same, ten mismatch samples at slow_hot (project row) | within 1.0 dB | 0.45 dB worst | schematic test path | testmode |
+| Supply power at tt, detector on | at most 26 mW | 24.75 mW | schematic bias | testmode |
+| S11 of the input stage alone (block configuration) | at most -7 dB | -7.71 dB worst (slow_hot) | extracted | input_stage, SIGNOFF PASS |
+| S22 of the output stage alone (block configuration) | at most -8 dB | -9.18 dB worst (slow_cold) | extracted | output_stage, SIGNOFF PASS |
+| IIP3 at 6 GHz | at least -10 dBm | -11.11 dBm at tt, -12.72 dBm at slow_cold, open | extracted core | make iip3 (outside CI) |
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst), the failures met on the way are in
 [doc/design_notes.rst](doc/design_notes.rst) and the review of the plan in
@@ -54,12 +60,13 @@ The two core stages are drawn by KLayout scripts (`layout/lna_input_stage.py` an
 needs only `make netlist layout`. `make layout-png` redraws their images in `doc/img`. Every bench of
 signoff/uwb_lna.toml simulates the extracted core.
 
-`make iip3` (a two-tone transient of the whole IP at typical) and `make calibrate` (the test-pin
-law's constants, written to `lna/testpin_cal.json`) are kept out of CI.
+`make iip3 CORNER=...` (a two-tone transient of the whole IP), `make crossings` (the corners that no
+locked corner covers) and `make calibrate` (the test-pin law's constants, written to
+`lna/testpin_cal.json`) are kept out of CI.
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice, xschem,
-Yosys and Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS
-is signed off. Open items stand in `signoff/pending`, each with its reason.
+Yosys, Icarus Verilog, KLayout, Magic and Netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a
+last line of SIGNOFF PASS is signed off. Open items stand in `signoff/pending`, each with its reason.
 
 The `lna` package holds the testbench measurements that signoff runs as each bench's post step
 (`python3 -m lna.post BENCH`). Its readers refuse a missing, truncated or garbled ngspice file.
