@@ -201,10 +201,11 @@ Least and greatest over the four locked corners (typical, slow process at 2.25 V
      - at least -10
      - extracted
 
-The figures come from the ``signoff run`` of commit 2a623a4 in a clean clone, except IIP3, which
-is ``make iip3`` at tt and slow_cold on commit 0968cc7, whose circuit is the same. Figures marked
-schematic involve the bias network, detector or multiplexer, which are not drawn, with the
-extracted core. IIP3 misses its limit and stands in ``signoff/pending`` with its attempts in
+The figures come from the ``signoff run`` of commit 2a623a4 in a clean clone, repeated with the
+same figures on commit fa55420. IIP3 is ``make iip3`` at tt and slow_cold on commit 0968cc7,
+which has the same amplifier and bias, and a detector (idle in mode 00) whose copy mirror was
+changed later. Figures marked schematic involve the bias network, detector or multiplexer, which
+are not drawn, with the extracted core. IIP3 misses its limit and stands in ``signoff/pending`` with its attempts in
 ``doc/attempts/iip3.rst``.
 
 Curves

@@ -327,8 +327,8 @@ Open in this revision
   TEST stays within 17 mV while the supplies come up.
 
 CPU time
-  The ``.ci/run`` of commit 2a623a4 in a clean clone took 34 minutes of wall time on eight cores,
-  while ``make crossings`` and the datasheet plots shared the machine for its first 15 minutes.
-  The spec check alone took 29 minutes, most of it in the twenty testmode mismatch runs on the
-  extracted core (about six CPU minutes each at slow_hot). ``powerup`` takes about 50 s of CPU a
-  corner.
+  The ``.ci/run`` of commit fa55420 in a clean clone took 27.5 minutes of wall time on eight
+  cores with nothing else running, and its spec check 26.5 minutes. The run of commit 2a623a4
+  took 34 minutes while ``make crossings`` and the datasheet plots shared the machine. The spec
+  check spends most of its time in the twenty testmode mismatch runs on the extracted core
+  (about six CPU minutes each at slow_hot). ``powerup`` takes about 50 s of CPU a corner.

@@ -45,9 +45,9 @@ Attempt 3: the revision as drawn
 
 Attempt 1's output stage with Q3 near 5.2 mA, Q1 10 % up (3.2 mA at tt), RF1 at 360 ohm, the
 smaller MIMs, Q1C and Q4 at Nx=5 and Nx=6, and the 3.5 pF bypass across RE1 that the S21 margin
-at slow_hot needed. ``make iip3`` on the whole IP with the extracted core (commit 0968cc7)
-gives -11.11 dBm at tt, with 14.42 dB of gain, and -12.72 dBm at slow_cold, with 14.57 dB.
-The supply power at tt is near 25 mW, so about 1 mW is left under the limit.
+at slow_hot needed. ``make iip3`` on the whole IP with the extracted core (commit 0968cc7, before
+the idle detector's copy mirror changed) gives -11.11 dBm at tt, with 14.42 dB of gain, and
+-12.72 dBm at slow_cold, with 14.57 dB. The supply power at tt is near 25 mW, so about 1 mW is left under the limit.
 
 Why the row is out of reach here
 --------------------------------

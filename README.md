@@ -17,7 +17,8 @@ IREF -> lna_bias (core header, PTAT replicas, cascode bases) -> lna_detector
 ## Results
 
 Least and greatest over the four locked corners (typical; slow process at 2.25 V and -20 C or
-85 C; fast process at 2.75 V and 85 C), from the `signoff run` of commit 2a623a4 in a clean clone.
+85 C; fast process at 2.75 V and 85 C), from the `signoff run` of commit 2a623a4 in a clean clone;
+the run of commit fa55420, whose circuit is the same, gave the same figures.
 The amplifier core (lna_input_stage and lna_output_stage) is drawn, and every bench simulates its
 extraction. The bias network, detector, multiplexer, level shifters and logic are simulated from
 their schematics, so rows that depend on them are marked schematic.
