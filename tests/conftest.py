@@ -10,6 +10,30 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
+# a two-level netlist of npn13G2 and the headroom-style VCE probes that cover it
+CELLS = """\
+* two levels, with a continuation line and a grounded emitter
+.subckt leaf a b c vss
+xq1 a b c vss npn13G2 Nx=1
+xq2 a b
++ c vss npn13G2 Nx=2
+rload a vss 1k
+.ends
+.subckt mid in out vss
+x1 n1 in out vss leaf
+xq3 out in 0 vss npn13G2 Nx=1
+.ends
+"""
+
+DECK = """\
+* headroom deck
+xdut p q 0 mid
+.control
+let vce_leaf = v(xdut.n1) - v(q)
+let vce_mid = v(q)
+.endc
+"""
+
 
 def run_ngspice_deck(deck, workdir):
     """Run a deck from tests/cases in workdir, one thread, and return its log."""

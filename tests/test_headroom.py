@@ -1,33 +1,11 @@
 import numpy as np
 import pytest
 
-from conftest import printed_figures, run_post, truncate_last_line, write_wrdata_file
+from conftest import CELLS, DECK, printed_figures, run_post, truncate_last_line, write_wrdata_file
 from lna.headroom import check_copies
 from lna.netlist import npn_devices, probes, unprobed
 from lna.spice_data import DataError
 
-CELLS = """\
-* two levels, with a continuation line and a grounded emitter
-.subckt leaf a b c vss
-xq1 a b c vss npn13G2 Nx=1
-xq2 a b
-+ c vss npn13G2 Nx=2
-rload a vss 1k
-.ends
-.subckt mid in out vss
-x1 n1 in out vss leaf
-xq3 out in 0 vss npn13G2 Nx=1
-.ends
-"""
-
-DECK = """\
-* headroom deck
-xdut p q 0 mid
-.control
-let vce_leaf = v(xdut.n1) - v(q)
-let vce_mid = v(q)
-.endc
-"""
 
 
 def test_devices_are_found_with_ngspice_node_names():

@@ -1,33 +1,13 @@
 import numpy as np
 import pytest
 
-from conftest import run_post, truncate_last_line, write_wrdata_file
+from conftest import CELLS, DECK as PROBES, run_post, truncate_last_line, write_wrdata_file
 from lna import powerup
 from lna.spice_data import DataError
-
-CELLS = """\
-.subckt leaf a b c vss
-xq1 a b c vss npn13G2 Nx=1
-xq2 a b c vss npn13G2 Nx=2
-.ends
-.subckt mid in out vss
-x1 n1 in out vss leaf
-xq3 out in 0 vss npn13G2 Nx=1
-.ends
-"""
 
 RUN = """\
 * power-up deck
 xdut p q 0 mid
-"""
-
-PROBES = """\
-* headroom deck
-xdut p q 0 mid
-.control
-let vce_leaf = v(xdut.n1) - v(q)
-let vce_mid = v(q)
-.endc
 """
 
 GATES = ("sel_det", "sel_isense", "en_det", "sel_det_n", "sel_isense_n", "en_det_n")
