@@ -1,0 +1,40 @@
+import re
+
+import pytest
+
+from lna.model.spice import SimulationError, corner_files, run_deck
+
+DIVIDER = """\
+* divider
+v1 a 0 1
+r1 a b 1k
+r2 b 0 3k
+.control
+op
+print v(b)
+.endc
+.end
+"""
+
+
+def test_a_good_deck_runs_and_keeps_its_log(tmp_path):
+    log = run_deck(DIVIDER, tmp_path, "divider")
+    assert re.search(r"v\(b\) = 7\.50*e-01", log)
+    assert (tmp_path / "divider.log").read_text() == log
+
+
+def test_an_unknown_command_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        run_deck(DIVIDER.replace("op\n", "opp\n"), tmp_path, "typo")
+
+
+def test_a_missing_subcircuit_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        run_deck(DIVIDER.replace("r2 b 0 3k", "x2 b 0 nosuchcell"), tmp_path, "missing")
+
+
+def test_corner_files_need_signoff(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    with pytest.raises(SimulationError):
+        corner_files()
