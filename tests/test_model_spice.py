@@ -38,3 +38,12 @@ def test_corner_files_need_signoff(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     with pytest.raises(SimulationError):
         corner_files()
+
+
+def test_an_operating_point_found_by_a_transient_fails(tmp_path):
+    # With gmin and source stepping off, the diodes' floating middle node makes
+    # ngspice fall back on a transient operating point, which still prints v(b).
+    deck = DIVIDER.replace("r2 b 0 3k", "d1 b c dmod\nd2 0 c dmod\n.model dmod d is=1e-14\n"
+                                        ".option noopiter gminsteps=0 srcsteps=0")
+    with pytest.raises(SimulationError, match="(?i)transient op started"):
+        run_deck(deck, tmp_path, "transient_op")

@@ -10,7 +10,8 @@ from lna.spice_data import DataError
 # the lines that void a run, as in the kit's and signoff's own checks
 ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"timestep too small|no such command|is not a valid .* line, ignored|^undefined parameter|"
-                   r"unable to open input file|^too (few|many) parameters for subcircuit", re.I | re.M)
+                   r"unable to open input file|^too (few|many) parameters for subcircuit|"
+                   r"transient op started", re.I | re.M)
 TIMEOUT_S = 600
 
 
