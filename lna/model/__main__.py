@@ -1,0 +1,69 @@
+"""The model bench: block runs at one corner, their cascade, and the whole IP beside it."""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from lna.model import blocks, cascade
+from lna.model.spice import corner_files
+from lna.spice_data import DataError, decimal
+
+
+def log(text):
+    print(text, file=sys.stderr)
+
+
+def measure(directory, header, netlist):
+    start = time.process_time()
+    blocks.run(directory, header, netlist)
+
+    parts = blocks.read_blocks(directory)
+    model = cascade.figures(blocks.model_network(parts))
+    whole = blocks.ip_figures(directory)
+
+    # stage noise parameters at 6 GHz, for the log
+    index = int(abs(parts.frequency - cascade.SPOT).argmin())
+    for name, parameters in (("input", parts.input_noise), ("output", parts.output_noise)):
+        log(f"{name} stage at {parts.frequency[index] / 1e9:g} GHz: "
+            f"NFmin {10 * np.log10(parameters.fmin[index]):.3f} dB, Rn {parameters.rn[index]:.2f} ohm, "
+            f"Zopt {parameters.z_opt[index]:.2f} ohm, fit residual {parameters.residual:.2g}")
+    dc = blocks.dc_difference_mv(directory)
+    log("block fixture against the whole IP, DC: "
+        + ", ".join(f"{name} {value:+.3f} mV" for name, value in dc.items()))
+    children = os.times()
+    log(f"CPU time {time.process_time() - start:.1f} s here and "
+        f"{children.children_user + children.children_system:.1f} s in ngspice")
+
+    figures = dict(model)
+    figures.update({
+        "s21_ip_6ghz_db": whole["s21_6ghz_db"],
+        "s21_error_db": abs(model["s21_6ghz_db"] - whole["s21_6ghz_db"]),
+        "nf_ip_6ghz_db": whole["nf_6ghz_db"],
+        "nf_error_db": abs(model["nf_6ghz_db"] - whole["nf_6ghz_db"]),
+        "s21_ip_min_db": whole["s21_min_db"],
+        "nf_ip_max_db": whole["nf_max_db"],
+        "dc_error_mv": max(abs(value) for value in dc.values()),
+        "block_leakage_db": blocks.leakage_db(directory),
+    })
+    return figures
+
+
+def main():
+    try:
+        header, netlist = corner_files()
+        if not os.environ.get("SIGNOFF_DIR"):
+            raise DataError("$SIGNOFF_DIR is not set; run the model through signoff")
+        directory = Path(os.environ["SIGNOFF_DIR"])
+        lines = [f"{name} = {decimal(value)}" for name, value in measure(directory, header, netlist).items()]
+    except (DataError, KeyError, ValueError) as error:
+        log(f"lna.model: error: {error}")
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
