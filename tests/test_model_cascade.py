@@ -1,3 +1,7 @@
+import os
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -163,8 +167,8 @@ def test_block_s_parameters_from_the_fixture(tmp_path):
 def test_detector_from_the_fixture(tmp_path):
     write_ac_runs(tmp_path)
     frequency, admittance, current = blocks.detector_shunt(tmp_path)
-    assert np.allclose(admittance, DETECTOR_Y, rtol=1e-6)
-    assert np.allclose(current, DETECTOR_NOISE, rtol=1e-6)
+    assert np.allclose(admittance, DETECTOR_Y, rtol=1e-6, atol=0)
+    assert np.allclose(current, DETECTOR_NOISE, rtol=1e-6, atol=0)
 
 
 @pytest.mark.parametrize("run", ["in_2", "out_1"])
@@ -212,3 +216,12 @@ def test_split_refuses_a_top_level_it_does_not_know():
         blocks.split_top(text.replace("\nxout ", "\nxoutput "))
     with pytest.raises(DataError, match="uwb_lna_probe"):
         blocks.split_top(text.replace("uwb_lna_probe", "uwb_lna_other"))
+
+
+def test_the_bench_prints_nothing_outside_signoff(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "lna.model"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "SIGNOFF_HEADER" in result.stderr

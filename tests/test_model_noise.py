@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from conftest import CASES, drop_last_rows, garble, truncate_last_line, write_wrdata_file
-from lna.model import blocks
-from lna.model.noise_parameters import FitError, fit
+from lna.model import blocks, cascade
+from lna.model.noise_parameters import FitError, NoiseParameters, fit
 from lna.model.spice import run_deck
 from lna.noise import BOLTZMANN, T0
 from lna.spice_data import DataError
@@ -40,7 +40,7 @@ def test_fit_recovers_known_parameters(fmin, rn, y_opt):
     result = fit(FREQUENCY, z, factors(z, fmin, rn, y_opt))
     assert np.allclose(result.fmin, fmin, rtol=1e-9)
     assert np.allclose(result.rn, rn, rtol=1e-9)
-    assert np.allclose(result.y_opt, y_opt, rtol=1e-9)
+    assert np.allclose(result.y_opt, y_opt, rtol=1e-9, atol=0)
     assert result.residual < 1e-9
 
 
@@ -52,7 +52,7 @@ def test_fit_follows_parameters_that_move_with_frequency():
     result = fit(FREQUENCY, z, factors(z, fmin, rn, y_opt))
     assert np.allclose(result.fmin, fmin, rtol=1e-9)
     assert np.allclose(result.rn, rn, rtol=1e-9)
-    assert np.allclose(result.y_opt, y_opt, rtol=1e-9)
+    assert np.allclose(result.y_opt, y_opt, rtol=1e-9, atol=0)
     assert result.factor(50)[0] == pytest.approx(factors(50, fmin, rn, y_opt)[0])
 
 
@@ -102,7 +102,7 @@ def test_parameters_from_run_files(tmp_path, fmin, rn, y_opt):
     result = blocks.noise_parameters(tmp_path, "input")
     assert np.allclose(result.fmin, fmin, rtol=1e-6)
     assert np.allclose(result.rn, rn, rtol=1e-6)
-    assert np.allclose(result.y_opt, y_opt, rtol=1e-6)
+    assert np.allclose(result.y_opt, y_opt, rtol=1e-6, atol=0)
 
 
 def test_a_missing_run_fails(tmp_path):
@@ -144,3 +144,16 @@ def test_matched_attenuator_in_ngspice(tmp_path):
     assert np.allclose(result.z_opt, 50, atol=0.25)
     assert np.allclose(result.rn, pad_noise_resistance(), rtol=0.005)
     assert pad_noise_resistance() == pytest.approx(46.62, abs=0.01)
+
+
+@pytest.mark.parametrize("fmin, rn, y_opt", KNOWN)
+def test_correlation_matrix_keeps_the_noise_factor(fmin, rn, y_opt):
+    points = len(FREQUENCY)
+    parameters = NoiseParameters(FREQUENCY, np.full(points, fmin), np.full(points, rn),
+                                 np.full(points, y_opt, dtype=complex), 0.0)
+    s = np.zeros((points, 2, 2), dtype=complex)
+    s[:, 1, 0] = 3
+    network = cascade.two_port(FREQUENCY, s, parameters.correlation())
+    for z in (50, 20 + 30j, 120 - 80j):
+        assert np.allclose(cascade.noise_factor(network, z), factors(z, fmin, rn, y_opt), rtol=1e-12, atol=0)
+    assert np.allclose(cascade.noise_factor(network, 1 / y_opt), fmin, rtol=1e-12, atol=0)

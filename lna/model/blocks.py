@@ -36,7 +36,8 @@ PORTS = ("in_1", "in_2", "out_1", "out_2", "det_1")
 BLOCK_PORTS = {"input": ("in_1", "in_2"), "output": ("out_1", "out_2")}
 
 # Every operating point of the IP costs about 2 s, so the detector is driven
-# with the input stage's port 1. Between the two the transfer is below -100 dB.
+# with the input stage's port 1. Between the two the transfer is below -100 dB
+# at tt (separate runs).
 AC_RUNS = (("in_1", "det_1"), ("in_2",), ("out_1",), ("out_2",))
 
 # DC points compared between the block fixture and the whole IP
