@@ -96,6 +96,7 @@ def _preamble(title, header, netlist):
         "* Newton from zero never converges on the IP, so go straight to gmin stepping",
         ".option noopiter",
         "",
+        "",
     ])
 
 
@@ -107,7 +108,7 @@ def port_source(port, node, resistance=50, series=True):
         lines += [f"l{port} {port}_src {port}_l {NEUTRAL_L}",
                   f"c{port} {port}_l {port}_r {NEUTRAL_C}",
                   f"r{port} {port}_r {node} {resistance} noisy=0",
-                  f"r{port}_leak {node} 0 {LEAK} noisy=0"]
+                  f"r{port}_leak {node} 0 {LEAK:g} noisy=0"]
     else:
         lines += [f"r{port} {port}_src {node} {resistance} noisy=0"]
     return lines
