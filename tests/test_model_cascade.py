@@ -225,3 +225,12 @@ def test_the_bench_prints_nothing_outside_signoff(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "SIGNOFF_HEADER" in result.stderr
+
+
+def test_every_deck_output_is_listed():
+    # the list is what a rerun clears, so it must name each wrdata file of both decks
+    written = set()
+    for deck in (blocks.block_deck("header.spice", "cells.spice"), blocks.ip_deck("header.spice", "cells.spice")):
+        written |= {line.split()[1] for line in deck.splitlines() if line.startswith("wrdata ")}
+    assert written == set(blocks.outputs())
+    assert len(written) == 4 + 2 + 2 * len(blocks.SOURCES) + 3

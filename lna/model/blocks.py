@@ -203,8 +203,18 @@ def ip_deck(header, netlist):
     return _preamble(title, header, netlist) + "\n".join(lines) + "\n"
 
 
+def outputs():
+    """Every file that the two decks write."""
+    names = [f"ac_{ports[0]}.dat" for ports in AC_RUNS] + ["dc_blocks.dat", "noise_detector.dat"]
+    names += [f"noise_{block}_{index}.dat" for block in BLOCK_PORTS for index in range(len(SOURCES))]
+    return names + ["dc_ip.dat", "ip_port1.dat", "ip_noise.dat"]
+
+
 def run(directory, header, netlist):
     """Run the block and whole-IP decks in `directory`, one after the other."""
+    # a file left by an earlier run must not stand in for one that this run failed to write
+    for name in outputs():
+        (Path(directory) / name).unlink(missing_ok=True)
     run_deck(block_deck(header, netlist), directory, "blocks")
     run_deck(ip_deck(header, netlist), directory, "ip")
 
