@@ -1,0 +1,32 @@
+* Output stage under a 6 GHz tone at MID from the input stage's output impedance, into the idle detector, the pad and 50 ohm
+.include @HEADER@
+
+* ngspice keeps the first definition of a subcircuit and ignores later ones, so the schematic
+* stage goes in ahead of the corner's netlist, which holds it as extracted
+.include @ROOT@/build/xschem/lna_output_stage.spice
+.include @NETLIST@
+.include @ROOT@/benches/supplies.inc
+
+xbias iref vcc idet 0 vcca vb1 vcas1 vb2 vcas2 lna_bias
+
+* detector and test mux off, as in mode 00
+xdet p2 det idet vcc vcca 0 lna_detector
+xmux det isense test 0 vcc 0 vcc vcc 0 lna_test_mux
+
+* the input stage's output impedance at 6 GHz, from the input stage deck at this corner
+vtone src 0 dc 0 sin(0 1m 6G)
+@SOURCE@
+
+rport2 p2 0 50
+cpad2 p2 0 50f
+
+xout mid fb2 fb2 vb2 vcas2 p2 vcca 0 lna_output_stage
+
+.control
+set wr_vecnames
+set wr_singlescale
+option method=gear reltol=1e-4
+save v(src) v(mid) v(p2)
+@TONES@
+.endc
+.end

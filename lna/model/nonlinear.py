@@ -1,0 +1,247 @@
+"""Third-order intercept of the core from single-tone transients of each stage.
+
+Each stage is driven at 6 GHz at a few levels on the schematic, with the loading it sees in the
+IP, and fitted with a memoryless polynomial y = a1 x + a2 x^2 + a3 x^3 from its input voltage x
+to its output voltage y. The input stage's x is the EMF of the 50 ohm source and its y is MID;
+the output stage's x is MID and its y is RFOUT. The two polynomials are cascaded, and IIP3 is
+the level at which the cascade's third-order term would equal its linear term, referred to the
+available power of the source as in lna/twotone.py (each tone from half its EMF).
+
+The memoryless model is an approximation at 6 GHz. Each stage lags its ideal inverting phase by
+10 to 20 degrees there, and the second harmonic departs from twice that lag by up to 30 degrees.
+We take each coefficient as its part in phase with a polynomial behind a pure delay (the delay
+comes from the small-signal phase), so AM-to-PM conversion and the harmonic's own phase are
+left out. The cascade also lets the input stage's second-order output reach the output stage at
+DC and at 2f alike. In the IP the coupling capacitor CC12 blocks the DC route, and the two-tone
+test's 200 MHz beat nearly so, which makes the term 2 a1 a2 b2 an upper estimate (the DC route
+carries two thirds of it).
+"""
+
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from lna.model.spice import SimulationError, corner_files, run_deck
+from lna.spice_data import DataError, decimal, read_wrdata
+from lna.tone import tone
+from lna.twotone import dbm
+
+ROOT = Path(__file__).resolve().parents[2]
+DECKS = ROOT / "benches" / "model"
+SCHEMATICS = ROOT / "build" / "xschem"
+
+FREQUENCY = 6e9
+PERIODS = 3
+# The window is the last half nanosecond of 2.5 ns. The bias is still settling there, and the
+# compression at 20 to 40 mV reads about 10 % higher than at 5 ns.
+STOP = 2.5e-9
+TRANSIENT = f"tran 1p {STOP * 1e9:g}n 0 2p"
+TRACES = ("v(src)", "v(mid)", "v(p2)")
+
+# EMF amplitudes (V), lowest first. The lowest level anchors a1, since the slow settling then
+# cancels in the ratio, and the others stay near the two-tone test's levels (20 mV EMF a tone,
+# about 110 mV peak at MID).
+INPUT_LEVELS = (0.002, 0.03, 0.06)
+OUTPUT_LEVELS = (0.003, 0.06, 0.12)
+
+
+@dataclass(frozen=True)
+class Polynomial:
+    a1: float
+    a2: float
+    a3: float
+
+    def intercept(self):
+        """Input amplitude at which the third-order term meets the linear one."""
+        if self.a3 == 0:
+            raise DataError("no third-order term, so no intercept")
+        return math.sqrt(4 / 3 * abs(self.a1 / self.a3))
+
+    def gain_db(self):
+        return 20 * math.log10(abs(self.a1))
+
+
+def cascade(first, second):
+    """The memoryless cascade second(first(x)), up to the third order."""
+    return Polynomial(a1=first.a1 * second.a1,
+                      a2=first.a2 * second.a1 + first.a1 ** 2 * second.a2,
+                      a3=first.a3 * second.a1 + 2 * first.a1 * first.a2 * second.a2
+                      + first.a1 ** 3 * second.a3)
+
+
+def available_dbm(emf):
+    """Available power of a 50 ohm source of this EMF amplitude."""
+    return dbm(emf / 2)
+
+
+@dataclass(frozen=True)
+class Response:
+    """One stage at one level: input amplitude, fundamental gain Y1/X1 and 2 Y2 / X1^2."""
+    amplitude: float
+    fundamental: complex
+    second: complex
+
+
+def measure(path, input_name, output_name, frequency=FREQUENCY, periods=PERIODS, stop=STOP):
+    """The stage's response in the last `periods` periods before `stop` of one transient of TRACES."""
+    data = read_wrdata(path, TRACES, scale="time")
+    if data.scale[-1] < stop * (1 - 1e-9):
+        raise DataError(f"{Path(path).name}: run ends at {data.scale[-1]:.4g} s, short of {stop:.4g} s")
+    start = stop - periods / frequency
+
+    def phasor(values, harmonic):
+        found = tone(data.scale, values, harmonic * frequency, harmonic * periods, start)
+        return found.amplitude * np.exp(1j * np.radians(found.phase_deg))
+
+    source = phasor(data[input_name], 1)
+    if abs(source) == 0:
+        raise DataError(f"{Path(path).name}: no tone on {input_name}")
+    return Response(abs(source), complex(phasor(data[output_name], 1) / source),
+                    complex(2 * phasor(data[output_name], 2) / source ** 2))
+
+
+def fit(responses):
+    """Polynomial from responses at three or more rising levels.
+
+    a1 and a3 come from the fundamental against level, Y1/X1 = a1 + 3/4 a3 A^2 + 5/8 a5 A^4,
+    where a5 only absorbs the fifth order. a2 comes from the second harmonic,
+    2 Y2 / X1^2 = a2 + a4 A^2.
+    """
+    if len(responses) < 3:
+        raise DataError(f"{len(responses)} levels, the fit needs at least 3")
+    amplitude = np.array([response.amplitude for response in responses])
+    if np.any(np.diff(amplitude) <= 0.05 * amplitude[:-1]):
+        raise DataError(f"levels {amplitude} V are not rising by 5 % or more")
+    fundamental = np.array([response.fundamental for response in responses])
+    second = np.array([response.second for response in responses])
+    if not (np.all(np.isfinite(fundamental)) and np.all(np.isfinite(second))):
+        raise DataError("a response is not finite")
+
+    # delay from the small-signal phase, inverting or not
+    sign = 1.0 if np.real(fundamental[0]) >= 0 else -1.0
+    lag = np.angle(sign * fundamental[0])
+    in_phase = sign * np.real(fundamental * np.exp(-1j * lag))
+    second_in_phase = np.real(second * np.exp(-2j * lag))
+
+    terms = np.vstack([np.ones_like(amplitude), 0.75 * amplitude ** 2, 0.625 * amplitude ** 4]).T
+    (linear, third, _), *_ = np.linalg.lstsq(terms, in_phase, rcond=None)
+    # the harmonic is weighted by its own size, so the lowest level barely counts
+    weight = amplitude ** 2
+    terms = np.vstack([weight, weight * amplitude ** 2]).T
+    (square, _), *_ = np.linalg.lstsq(terms, weight * second_in_phase, rcond=None)
+    return Polynomial(sign * linear, float(square), sign * third)
+
+
+def render(template, header, netlist, tones, **fields):
+    """A deck from a template under benches/model, with every @FIELD@ filled."""
+    text = (DECKS / template).read_text()
+    fields = dict(fields, HEADER=header, NETLIST=netlist, ROOT=ROOT, TONES=tones)
+    for name, value in fields.items():
+        text = text.replace(f"@{name}@", str(value))
+    left = re.findall(r"@[A-Z]+@", text)
+    if left:
+        raise DataError(f"{template}: {', '.join(left)} left unfilled")
+    return text
+
+
+def tone_commands(stem, levels):
+    lines = []
+    for index, level in enumerate(levels):
+        lines += [f"alter @vtone[sin] = [ 0 {level:g} {FREQUENCY:g} ]", TRANSIENT,
+                  f"wrdata {stem}{index}.dat {' '.join(TRACES)}"]
+    return "\n".join(lines)
+
+
+def source_network(impedance, frequency=FREQUENCY):
+    """Series elements between src and mid that present `impedance` at `frequency`."""
+    if not np.isfinite(impedance) or impedance.real <= 0:
+        raise DataError(f"input stage output impedance {impedance:.4g} ohm is not passive")
+    omega = 2 * math.pi * frequency
+    lines = [f"rsource src srcx {impedance.real:.6g}"]
+    if impedance.imag >= 0:
+        lines.append(f"lsource srcx mid {max(impedance.imag, 1e-6) / omega:.6g}")
+    else:
+        lines.append(f"csource srcx mid {-1 / (omega * impedance.imag):.6g}")
+    return "\n".join(lines)
+
+
+def output_impedance(path):
+    """The input stage's output impedance from the probe current at MID.
+
+    The run injects 1 A at MID with the port's source at zero. v(mid) is then the whole node's
+    impedance and i(vsense) the share that enters the output stage.
+    """
+    data = read_wrdata(path, ["v(mid)", "i(vsense)"], complex_values=True, points=1)
+    node = data["v(mid)"][0]
+    load = node / data["i(vsense)"][0]
+    return 1 / (1 / node - 1 / load)
+
+
+def iip3_figures(directory, header, netlist):
+    """Run both stages' transients in `directory` and return the IIP3 figures."""
+    directory = Path(directory)
+    for cell in ("lna_input_stage", "lna_output_stage"):
+        if not (SCHEMATICS / f"{cell}.spice").is_file():
+            raise DataError(f"build/xschem/{cell}.spice is missing (make netlist)")
+
+    # input stage, in the whole core
+    text = render("input_stage_tone.sp", header, netlist, tone_commands("input_stage_tone", INPUT_LEVELS))
+    run_deck(text, directory, "input_stage_tone")
+    first = fit([measure(directory / f"input_stage_tone{index}.dat", "v(src)", "v(mid)")
+                 for index in range(len(INPUT_LEVELS))])
+    direct = fit([measure(directory / f"input_stage_tone{index}.dat", "v(src)", "v(p2)")
+                  for index in range(len(INPUT_LEVELS))])
+    impedance = output_impedance(directory / "input_stage_ac.dat")
+
+    # output stage, from the input stage's output impedance
+    text = render("output_stage_tone.sp", header, netlist, tone_commands("output_stage_tone", OUTPUT_LEVELS),
+                  SOURCE=source_network(impedance))
+    run_deck(text, directory, "output_stage_tone")
+    second = fit([measure(directory / f"output_stage_tone{index}.dat", "v(mid)", "v(p2)")
+                  for index in range(len(OUTPUT_LEVELS))])
+
+    whole = cascade(first, second)
+    if whole.a3 / whole.a1 > 0:
+        print(f"note: the cascade expands (c3/c1 = {whole.a3 / whole.a1:.4g})", file=sys.stderr)
+    return {
+        "iip3_dbm": available_dbm(whole.intercept()),
+        "gain_db": 20 * math.log10(2 * abs(whole.a1)),
+        # the same runs fitted from the source to RFOUT in one step
+        "direct_iip3_dbm": available_dbm(direct.intercept()),
+        "second_order_share": 2 * first.a1 * first.a2 * second.a2 / whole.a3,
+        "input_stage_iip3_dbm": available_dbm(first.intercept()),
+        "input_stage_gain_db": first.gain_db(),
+        # referred to the IP's input through the input stage's gain
+        "output_stage_iip3_dbm": available_dbm(second.intercept() / abs(first.a1)),
+        "output_stage_gain_db": second.gain_db(),
+        "input_stage_a2": first.a2,
+        "input_stage_a3": first.a3,
+        "output_stage_a2": second.a2,
+        "output_stage_a3": second.a3,
+        "mid_source_ohm": impedance.real,
+        "mid_source_reactance_ohm": impedance.imag,
+    }
+
+
+def main():
+    try:
+        header, netlist = corner_files()
+        if not os.environ.get("SIGNOFF_DIR"):
+            raise SimulationError("$SIGNOFF_DIR is not set; run the model through signoff")
+        directory = Path(os.environ["SIGNOFF_DIR"])
+        figures = iip3_figures(directory, header, netlist)
+    except (DataError, SimulationError) as error:
+        print(f"tone model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {decimal(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
