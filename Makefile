@@ -16,7 +16,7 @@ DRAWN := lna_input_stage lna_output_stage
 GDS := $(DRAWN:%=build/gds/%.gds)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlist logic layout extracted layout-png test pytest signoff iip3 crossings calibrate clean
+.PHONY: all netlist logic layout extracted layout-png test pytest signoff iip3 iip3-sweep crossings calibrate clean
 
 all: netlist logic layout
 	$(PYTHON) scripts/summary.py $(CONFIG)
@@ -75,6 +75,10 @@ signoff: netlist logic layout
 CORNER ?= tt
 iip3: netlist logic layout
 	signoff sim benches/outside_ci.toml twotone --corner $(CORNER) --out build/signoff/iip3_$(CORNER)
+
+# the model's IIP3 from 3.1 to 10.6 GHz, one corner (make iip3-sweep CORNER=slow_cold)
+iip3-sweep: netlist logic layout
+	signoff sim benches/outside_ci.toml tone_sweep --corner $(CORNER) -j 1 --out build/signoff/iip3_sweep_$(CORNER)
 
 # the crossings that no locked corner covers, each printed with its figures (failures too)
 CROSSINGS := fast_cold,fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from numpy.polynomial import Polynomial as Series
 
-from lna.model.nonlinear import (FREQUENCY, STOP, Polynomial, Response, available_dbm, cascade, fit,
+from lna.model.nonlinear import (FREQUENCY, STOP, Polynomial, Response, available_dbm, cascade, fit, main,
                                  measure, output_impedance, render)
 from lna.spice_data import DataError
 from tests.conftest import write_wrdata_file
@@ -54,10 +54,10 @@ def test_cascade_intercepts_in_both_orders():
     assert abs(available_dbm(flipped.intercept()) - available_dbm(forward.intercept())) > 1.0
 
 
-def synthetic_run(path, polynomial, amplitude, fifth=0.0, lag_deg=-13.0):
+def synthetic_run(path, polynomial, amplitude, fifth=0.0, lag_deg=-13.0, frequency=FREQUENCY):
     """A transient of x = A cos(wt + 30 deg) through the polynomial behind a pure delay."""
-    time = np.linspace(0, STOP, 3001)
-    omega = 2 * np.pi * FREQUENCY
+    time = np.linspace(0, STOP, 2501)
+    omega = 2 * np.pi * frequency
     delay = -np.radians(lag_deg) / omega
     source = amplitude * np.cos(omega * time + np.radians(30))
     late = amplitude * np.cos(omega * (time - delay) + np.radians(30))
@@ -67,11 +67,12 @@ def synthetic_run(path, polynomial, amplitude, fifth=0.0, lag_deg=-13.0):
     return path
 
 
-@pytest.mark.parametrize("polynomial", [INPUT, Polynomial(a1=1.5, a2=2.0, a3=-6.0)])
-def test_fit_recovers_known_coefficients(tmp_path, polynomial):
+@pytest.mark.parametrize("polynomial, frequency", [(INPUT, FREQUENCY), (Polynomial(a1=1.5, a2=2.0, a3=-6.0), 3.1e9)])
+def test_fit_recovers_known_coefficients(tmp_path, polynomial, frequency):
     levels = (0.002, 0.03, 0.06)
-    responses = [measure(synthetic_run(tmp_path / f"run{index}.dat", polynomial, level, fifth=-300.0),
-                         "v(src)", "v(mid)") for index, level in enumerate(levels)]
+    responses = [measure(synthetic_run(tmp_path / f"run{index}.dat", polynomial, level, fifth=-300.0,
+                                       frequency=frequency), "v(src)", "v(mid)", frequency)
+                 for index, level in enumerate(levels)]
     assert responses[0].amplitude == pytest.approx(0.002, rel=1e-6)
     found = fit(responses)
     assert found.a1 == pytest.approx(polynomial.a1, rel=1e-4)
@@ -101,7 +102,7 @@ def test_missing_or_garbled_runs_fail(tmp_path):
 
     # a run that stopped early still holds whole periods, so its end must be checked
     short = tmp_path / "short.dat"
-    short.write_text("\n".join(lines[:2801]) + "\n")
+    short.write_text("\n".join(lines[:2301]) + "\n")
     with pytest.raises(DataError):
         measure(short, "v(src)", "v(mid)")
 
@@ -129,3 +130,10 @@ def test_output_impedance_from_the_probe(tmp_path):
 def test_a_deck_with_an_unfilled_field_is_refused():
     with pytest.raises(DataError):
         render("output_stage_tone.sp", "header.spice", "cells.spice", "")
+
+
+def test_the_bench_fails_outside_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert main([]) == 1
+    assert main(["sweeps"]) == 2

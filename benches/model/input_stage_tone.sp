@@ -1,4 +1,4 @@
-* Input stage under a 6 GHz tone from the 50 ohm port, loaded by the output stage as in the IP
+* Input stage under a tone from the 50 ohm port, loaded by the output stage as in the IP
 .include @HEADER@
 
 * ngspice keeps the first definition of a subcircuit and ignores later ones, so the schematic
@@ -15,7 +15,7 @@ xdet p2 det idet vcc vcca 0 lna_detector
 xmux det isense test 0 vcc 0 vcc vcc 0 lna_test_mux
 
 * 50 ohm ports with 50 fF pads
-vtone src 0 dc 0 ac 0 sin(0 1m 6G)
+vtone src 0 dc 0 ac 0 sin(0 1m @FREQUENCY@)
 rport1 src p1 50
 cpad1 p1 0 50f
 rport2 p2 0 50
@@ -32,7 +32,7 @@ xout in2 fb2 fb2 vb2 vcas2 p2 vcca 0 lna_output_stage
 set wr_vecnames
 set wr_singlescale
 option method=gear reltol=1e-4
-ac lin 1 6G 6G
+ac lin 1 @FREQUENCY@ @FREQUENCY@
 wrdata input_stage_ac.dat v(mid) i(vsense)
 save v(src) v(mid) v(p2)
 @TONES@

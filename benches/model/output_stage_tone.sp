@@ -1,4 +1,4 @@
-* Output stage under a 6 GHz tone at MID from the input stage's output impedance, into the idle detector, the pad and 50 ohm
+* Output stage under a tone at MID from the input stage's output impedance, into the idle detector, the pad and 50 ohm
 .include @HEADER@
 
 * ngspice keeps the first definition of a subcircuit and ignores later ones, so the schematic
@@ -13,8 +13,8 @@ xbias iref vcc idet 0 vcca vb1 vcas1 vb2 vcas2 lna_bias
 xdet p2 det idet vcc vcca 0 lna_detector
 xmux det isense test 0 vcc 0 vcc vcc 0 lna_test_mux
 
-* the input stage's output impedance at 6 GHz, from the input stage deck at this corner
-vtone src 0 dc 0 sin(0 1m 6G)
+* the input stage's output impedance at the tone, from the input stage deck at this corner
+vtone src 0 dc 0 sin(0 1m @FREQUENCY@)
 @SOURCE@
 
 rport2 p2 0 50

@@ -36,9 +36,9 @@ DECKS = ROOT / "benches" / "model"
 SCHEMATICS = ROOT / "build" / "xschem"
 
 FREQUENCY = 6e9
-PERIODS = 3
 # The window is the last half nanosecond of 2.5 ns. The bias is still settling there, and the
 # compression at 20 to 40 mV reads about 10 % higher than at 5 ns.
+WINDOW = 0.5e-9
 STOP = 2.5e-9
 TRANSIENT = f"tran 1p {STOP * 1e9:g}n 0 2p"
 TRACES = ("v(src)", "v(mid)", "v(p2)")
@@ -48,6 +48,9 @@ TRACES = ("v(src)", "v(mid)", "v(p2)")
 # about 110 mV peak at MID).
 INPUT_LEVELS = (0.002, 0.03, 0.06)
 OUTPUT_LEVELS = (0.003, 0.06, 0.12)
+
+# the datasheet's curve over the band (make iip3-sweep)
+SWEEP = (3.1e9, 4.5e9, 6e9, 7.5e9, 9e9, 10.6e9)
 
 
 @dataclass(frozen=True)
@@ -87,15 +90,21 @@ class Response:
     second: complex
 
 
-def measure(path, input_name, output_name, frequency=FREQUENCY, periods=PERIODS, stop=STOP):
-    """The stage's response in the last `periods` periods before `stop` of one transient of TRACES."""
+def periods(frequency):
+    """Whole periods that fill the window most nearly."""
+    return max(1, round(WINDOW * frequency))
+
+
+def measure(path, input_name, output_name, frequency=FREQUENCY, stop=STOP):
+    """The stage's response over the window before `stop` of one transient of TRACES."""
     data = read_wrdata(path, TRACES, scale="time")
+    count = periods(frequency)
     if data.scale[-1] < stop * (1 - 1e-9):
         raise DataError(f"{Path(path).name}: run ends at {data.scale[-1]:.4g} s, short of {stop:.4g} s")
-    start = stop - periods / frequency
+    start = stop - count / frequency
 
     def phasor(values, harmonic):
-        found = tone(data.scale, values, harmonic * frequency, harmonic * periods, start)
+        found = tone(data.scale, values, harmonic * frequency, harmonic * count, start)
         return found.amplitude * np.exp(1j * np.radians(found.phase_deg))
 
     source = phasor(data[input_name], 1)
@@ -137,10 +146,10 @@ def fit(responses):
     return Polynomial(sign * linear, float(square), sign * third)
 
 
-def render(template, header, netlist, tones, **fields):
+def render(template, header, netlist, tones, frequency=FREQUENCY, **fields):
     """A deck from a template under benches/model, with every @FIELD@ filled."""
     text = (DECKS / template).read_text()
-    fields = dict(fields, HEADER=header, NETLIST=netlist, ROOT=ROOT, TONES=tones)
+    fields = dict(fields, HEADER=header, NETLIST=netlist, ROOT=ROOT, TONES=tones, FREQUENCY=f"{frequency:g}")
     for name, value in fields.items():
         text = text.replace(f"@{name}@", str(value))
     left = re.findall(r"@[A-Z]+@", text)
@@ -149,10 +158,10 @@ def render(template, header, netlist, tones, **fields):
     return text
 
 
-def tone_commands(stem, levels):
+def tone_commands(stem, levels, frequency=FREQUENCY):
     lines = []
     for index, level in enumerate(levels):
-        lines += [f"alter @vtone[sin] = [ 0 {level:g} {FREQUENCY:g} ]", TRANSIENT,
+        lines += [f"alter @vtone[sin] = [ 0 {level:g} {frequency:g} ]", TRANSIENT,
                   f"wrdata {stem}{index}.dat {' '.join(TRACES)}"]
     return "\n".join(lines)
 
@@ -182,7 +191,7 @@ def output_impedance(path):
     return 1 / (1 / node - 1 / load)
 
 
-def iip3_figures(directory, header, netlist):
+def iip3_figures(directory, header, netlist, frequency=FREQUENCY):
     """Run both stages' transients in `directory` and return the IIP3 figures."""
     directory = Path(directory)
     for cell in ("lna_input_stage", "lna_output_stage"):
@@ -190,19 +199,21 @@ def iip3_figures(directory, header, netlist):
             raise DataError(f"build/xschem/{cell}.spice is missing (make netlist)")
 
     # input stage, in the whole core
-    text = render("input_stage_tone.sp", header, netlist, tone_commands("input_stage_tone", INPUT_LEVELS))
+    text = render("input_stage_tone.sp", header, netlist,
+                  tone_commands("input_stage_tone", INPUT_LEVELS, frequency), frequency)
     run_deck(text, directory, "input_stage_tone")
-    first = fit([measure(directory / f"input_stage_tone{index}.dat", "v(src)", "v(mid)")
+    first = fit([measure(directory / f"input_stage_tone{index}.dat", "v(src)", "v(mid)", frequency)
                  for index in range(len(INPUT_LEVELS))])
-    direct = fit([measure(directory / f"input_stage_tone{index}.dat", "v(src)", "v(p2)")
+    direct = fit([measure(directory / f"input_stage_tone{index}.dat", "v(src)", "v(p2)", frequency)
                   for index in range(len(INPUT_LEVELS))])
     impedance = output_impedance(directory / "input_stage_ac.dat")
 
     # output stage, from the input stage's output impedance
-    text = render("output_stage_tone.sp", header, netlist, tone_commands("output_stage_tone", OUTPUT_LEVELS),
-                  SOURCE=source_network(impedance))
+    text = render("output_stage_tone.sp", header, netlist,
+                  tone_commands("output_stage_tone", OUTPUT_LEVELS, frequency), frequency,
+                  SOURCE=source_network(impedance, frequency))
     run_deck(text, directory, "output_stage_tone")
-    second = fit([measure(directory / f"output_stage_tone{index}.dat", "v(mid)", "v(p2)")
+    second = fit([measure(directory / f"output_stage_tone{index}.dat", "v(mid)", "v(p2)", frequency)
                   for index in range(len(OUTPUT_LEVELS))])
 
     whole = cascade(first, second)
@@ -228,13 +239,30 @@ def iip3_figures(directory, header, netlist):
     }
 
 
-def main():
+def sweep_figures(directory, header, netlist, frequencies=SWEEP):
+    """IIP3 and gain at each frequency, each run in its own folder."""
+    figures = {}
+    for frequency in frequencies:
+        label = f"{frequency / 1e9:g}".replace(".", "p")
+        found = iip3_figures(Path(directory) / f"{label}ghz", header, netlist, frequency)
+        figures[f"iip3_{label}ghz_dbm"] = found["iip3_dbm"]
+        figures[f"gain_{label}ghz_db"] = found["gain_db"]
+    return figures
+
+
+def main(arguments):
+    if arguments not in ([], ["sweep"]):
+        print("usage: python3 -m lna.model.nonlinear [sweep]", file=sys.stderr)
+        return 2
     try:
         header, netlist = corner_files()
         if not os.environ.get("SIGNOFF_DIR"):
             raise SimulationError("$SIGNOFF_DIR is not set; run the model through signoff")
         directory = Path(os.environ["SIGNOFF_DIR"])
-        figures = iip3_figures(directory, header, netlist)
+        if arguments:
+            figures = sweep_figures(directory, header, netlist)
+        else:
+            figures = iip3_figures(directory, header, netlist)
     except (DataError, SimulationError) as error:
         print(f"tone model: {error}", file=sys.stderr)
         return 1
@@ -244,4 +272,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
