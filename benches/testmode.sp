@@ -19,6 +19,9 @@ cpad2 p2 0 50f
 
 xdut p1 p2 vcc vdd 0 iref test clk rst_n mode0 mode1 uwb_lna
 
+* KLU gives the same figures here with a fifth less CPU; it stays out of .noise decks
+.option klu
+
 .control
 set wr_vecnames
 set wr_singlescale
