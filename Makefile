@@ -16,7 +16,7 @@ DRAWN := lna_input_stage lna_output_stage
 GDS := $(DRAWN:%=build/gds/%.gds)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlist logic layout extracted layout-png test pytest signoff iip3 crossings calibrate clean
+.PHONY: all netlist logic logic-flow layout extracted layout-png test pytest signoff iip3 crossings calibrate clean
 
 all: netlist logic layout
 	$(PYTHON) scripts/summary.py $(CONFIG)
@@ -58,6 +58,10 @@ $(LOGIC): rtl/lna_test_ctrl.sv flow/synth.tcl flow/spice_netlist.py
 	@mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -c flow/synth.tcl
 	@test -s $@ || { echo "yosys wrote no netlist"; exit 1; }
+
+# the logic through the kit's stock OpenROAD flow as the logic_flow bench runs it, into build/flow
+logic-flow: $(LOGIC)
+	$(PYTHON) flow/logic_flow.py
 
 test: netlist logic layout extracted
 	$(PYTHON) -m pytest -q tests

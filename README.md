@@ -65,9 +65,16 @@ signoff/uwb_lna.toml simulates the extracted core.
 locked corner covers) and `make calibrate` (the test-pin law's constants, written to
 `lna/testpin_cal.json`) are kept out of CI.
 
+The test controller also goes through the stock OpenROAD flow scripts in `$FLOW_HOME` (bench
+logic_flow, configuration in `flow/logic_flow.mk`). `make logic-flow` runs the same script into
+`build/flow` and prints its detailed-route violations and worst setup and hold slack over the slow
+and fast corners. The bench then proves the routed netlist equal to the Yosys netlist that the
+whole-IP benches simulate.
+
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice, xschem,
-Yosys, Icarus Verilog, KLayout, Magic and Netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a
-last line of SIGNOFF PASS is signed off. Open items stand in `signoff/pending`, each with its reason.
+Yosys, Icarus Verilog, OpenROAD with its flow scripts, KLayout, Magic and Netgen and the IHP SG13G2
+PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. Open items stand in
+`signoff/pending`, each with its reason.
 
 The `lna` package holds the testbench measurements that signoff runs as each bench's post step
 (`python3 -m lna.post BENCH`). Its readers refuse a missing, truncated or garbled ngspice file.
