@@ -59,9 +59,11 @@ $(LOGIC): rtl/lna_test_ctrl.sv flow/synth.tcl flow/spice_netlist.py
 	TMPDIR=/tmp yosys -q -c flow/synth.tcl
 	@test -s $@ || { echo "yosys wrote no netlist"; exit 1; }
 
-# the logic through the kit's stock OpenROAD flow as the logic_flow bench runs it, into build/flow
+# the logic through the kit's stock OpenROAD flow as the logic_flow bench runs it, into build/flow,
+# then its cells against make logic's
 logic-flow: $(LOGIC)
 	$(PYTHON) flow/logic_flow.py
+	$(PYTHON) flow/logic_compare.py
 
 test: netlist logic layout extracted
 	$(PYTHON) -m pytest -q tests
