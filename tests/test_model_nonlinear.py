@@ -49,9 +49,11 @@ def test_cascade_intercepts_in_both_orders():
     assert backward.a3 == pytest.approx(-35.56)
     assert available_dbm(backward.intercept()) == pytest.approx(-5.9672, abs=1e-3)
 
-    # the second-order term is a fifth of c3 here, so a doubled or flipped a2 must show
-    flipped = cascade(Polynomial(INPUT.a1, -INPUT.a2, INPUT.a3), OUTPUT)
-    assert abs(available_dbm(flipped.intercept()) - available_dbm(forward.intercept())) > 1.0
+    # the second-order term is a fifth of c3 here, so a doubled or flipped a2 or a flipped a3 must show
+    reference = available_dbm(forward.intercept())
+    for first in (Polynomial(INPUT.a1, -INPUT.a2, INPUT.a3), Polynomial(INPUT.a1, 2 * INPUT.a2, INPUT.a3),
+                  Polynomial(INPUT.a1, INPUT.a2, -INPUT.a3)):
+        assert abs(available_dbm(cascade(first, OUTPUT).intercept()) - reference) > 0.5
 
 
 def synthetic_run(path, polynomial, amplitude, fifth=0.0, lag_deg=-13.0, frequency=FREQUENCY):
