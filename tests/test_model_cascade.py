@@ -234,3 +234,28 @@ def test_every_deck_output_is_listed():
         written |= {line.split()[1] for line in deck.splitlines() if line.startswith("wrdata ")}
     assert written == set(blocks.outputs())
     assert len(written) == 4 + 2 + 2 * len(blocks.SOURCES) + 3
+
+
+def write_bias(path, currents):
+    write_wrdata_file(path, "frequency", FREQUENCY,
+                      [(f"bias_{key}", np.full(len(FREQUENCY), value))
+                       for key, value in zip(blocks.BIAS_DEVICES, currents)])
+
+
+def test_bias_difference(tmp_path):
+    write_bias(tmp_path / "bias_ip.dat", [3e-3, 1e-3, 5e-3, 5e-3])
+    write_bias(tmp_path / "bias_blocks.dat", [3.03e-3, 1e-3, 4.95e-3, 5e-3])
+    differences = blocks.bias_difference_percent(tmp_path)
+    assert list(differences) == list(blocks.BIAS_DEVICES)
+    assert np.allclose(list(differences.values()), [1.0, 0.0, -1.0, 0.0], atol=1e-9)
+
+    write_bias(tmp_path / "bias_ip.dat", [3e-3, 0.0, 5e-3, 5e-3])
+    with pytest.raises(DataError, match="q2"):
+        blocks.bias_difference_percent(tmp_path)
+    write_bias(tmp_path / "bias_ip.dat", [3e-3, 1e-3, 5e-3, 5e-3])
+    drop_last_rows(tmp_path / "bias_ip.dat", 1)
+    with pytest.raises(DataError, match="rows"):
+        blocks.bias_difference_percent(tmp_path)
+    (tmp_path / "bias_ip.dat").unlink()
+    with pytest.raises(DataError, match="not found"):
+        blocks.bias_difference_percent(tmp_path)

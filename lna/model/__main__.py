@@ -30,9 +30,9 @@ def measure(directory, header, netlist):
         log(f"{name} stage at {parts.frequency[index] / 1e9:g} GHz: "
             f"NFmin {10 * np.log10(parameters.fmin[index]):.3f} dB, Rn {parameters.rn[index]:.2f} ohm, "
             f"Zopt {parameters.z_opt[index]:.2f} ohm, fit residual {parameters.residual:.2g}")
-    dc = blocks.dc_difference_mv(directory)
-    log("block fixture against the whole IP, DC: "
-        + ", ".join(f"{name} {value:+.3f} mV" for name, value in dc.items()))
+    bias = blocks.bias_difference_percent(directory)
+    log("collector currents, block fixture against the whole IP: "
+        + ", ".join(f"{name} {value:+.4f} %" for name, value in bias.items()))
     children = os.times()
     log(f"CPU time {time.process_time() - start:.1f} s here and "
         f"{children.children_user + children.children_system:.1f} s in ngspice")
@@ -45,9 +45,10 @@ def measure(directory, header, netlist):
         "nf_error_db": abs(model["nf_6ghz_db"] - whole["nf_6ghz_db"]),
         "s21_ip_min_db": whole["s21_min_db"],
         "nf_ip_max_db": whole["nf_max_db"],
-        "dc_error_mv": max(abs(value) for value in dc.values()),
+        "bias_error_pct": max(abs(value) for value in bias.values()),
         "block_leakage_db": blocks.leakage_db(directory),
     })
+
     return figures
 
 

@@ -40,14 +40,8 @@ BLOCK_PORTS = {"input": ("in_1", "in_2"), "output": ("out_1", "out_2")}
 # at tt (separate runs).
 AC_RUNS = (("in_1", "det_1"), ("in_2",), ("out_1",), ("out_2",))
 
-# DC points compared between the block fixture and the whole IP
-DC_NODES = {
-    "vcca": ("xdut.vcca", "xdut.xip.vcca"),
-    "mid": ("stage1_out", "xdut.xip.mid"),
-    "e1": ("xdut.xin.e1", "xdut.xip.xin.e1"),
-    "out2": ("xdut.xout.out", "xdut.xip.xout.out"),
-    "e3": ("xdut.xout.e3", "xdut.xip.xout.e3"),
-}
+# core transistors whose bias is compared between the block fixture and the whole IP
+BIAS_DEVICES = {"q1c": "xin.xq1c", "q2": "xout.xq2", "q3": "xout.xq3", "q4": "xout.xq4"}
 
 
 def split_top(text):
@@ -125,6 +119,16 @@ def noise_runs(block, first, second):
     return lines + [f"alter r{first} = 50", f"alter l{first} = {NEUTRAL_L}", f"alter c{first} = {NEUTRAL_C}"]
 
 
+def bias_probe(instance, name):
+    """Control lines writing the core transistors' collector currents.
+
+    Device values still hold the operating point after an AC run, which
+    saves a DC run (about 2 s) in each deck.
+    """
+    lines = [f"let bias_{key} = @q.{instance}.{path}.qnpn13g2[ic]" for key, path in BIAS_DEVICES.items()]
+    return lines + [f"wrdata {name} " + " ".join(f"bias_{key}" for key in BIAS_DEVICES)]
+
+
 def _probe(*vectors):
     return " ".join(f"v({vector})" for vector in vectors)
 
@@ -153,13 +157,12 @@ def block_deck(header, netlist):
 
     probes = _probe(*[f"{port}_p" for port in PORTS], *[f"{port}_src" for port in PORTS])
     control = [".control", "set wr_vecnames", "set wr_singlescale", "",
-               "* DC point",
-               "dc vin_1 0 0 1",
-               f"wrdata dc_blocks.dat {_probe(*[pair[0] for pair in DC_NODES.values()])}",
-               "", "* S-parameter runs"]
+               "* S-parameter runs, the first also giving the bias"]
     for ports in AC_RUNS:
         control += [f"alter v{port} acmag=2" for port in ports]
         control += [f"ac {SWEEP}", f"wrdata ac_{ports[0]}.dat {probes}"]
+        if ports == AC_RUNS[0]:
+            control += bias_probe("xdut", "bias_blocks.dat")
         control += [f"alter v{port} acmag=0" for port in ports]
 
     control += ["", "* noise at each source, output into the block's own port 2"]
@@ -189,25 +192,24 @@ def ip_deck(header, netlist):
         "xdut p1 p2 vcc vdd 0 iref test clk rst_n mode0 mode1 uwb_lna",
         "",
         ".control", "set wr_vecnames", "set wr_singlescale",
-        "dc vport1 0 0 1",
-        f"wrdata dc_ip.dat {_probe(*[pair[1] for pair in DC_NODES.values()])}",
         "alter vport1 acmag=2",
         f"ac {SWEEP}",
         "wrdata ip_port1.dat v(p1) v(p2) v(src1) v(src2)",
+        *bias_probe("xdut.xip", "bias_ip.dat"),
         f"noise v(p2) vport1 {SWEEP}",
         "setplot previous",
         "wrdata ip_noise.dat inoise_spectrum onoise_spectrum",
         ".endc", ".end",
     ]
-    title = "* Model reference: the whole IP with its pads, S-parameters, noise and DC point"
+    title = "* Model reference: the whole IP with its pads, S-parameters, noise and bias"
     return _preamble(title, header, netlist) + "\n".join(lines) + "\n"
 
 
 def outputs():
     """Every file that the two decks write."""
-    names = [f"ac_{ports[0]}.dat" for ports in AC_RUNS] + ["dc_blocks.dat", "noise_detector.dat"]
+    names = [f"ac_{ports[0]}.dat" for ports in AC_RUNS] + ["bias_blocks.dat", "noise_detector.dat"]
     names += [f"noise_{block}_{index}.dat" for block in BLOCK_PORTS for index in range(len(SOURCES))]
-    return names + ["dc_ip.dat", "ip_port1.dat", "ip_noise.dat"]
+    return names + ["bias_ip.dat", "ip_port1.dat", "ip_noise.dat"]
 
 
 def run(directory, header, netlist):
@@ -384,12 +386,19 @@ def ip_figures(directory):
     }
 
 
-def dc_difference_mv(directory):
-    """Largest DC difference between the block fixture and the whole IP, per node, in mV."""
+def bias_difference_percent(directory):
+    """Collector current of each core transistor, block fixture against the whole IP, in %."""
     directory = Path(directory)
-    block = read_wrdata(directory / "dc_blocks.dat", [f"v({pair[0]})" for pair in DC_NODES.values()],
-                        scale="v-sweep", points=1)
-    whole = read_wrdata(directory / "dc_ip.dat", [f"v({pair[1]})" for pair in DC_NODES.values()],
-                        scale="v-sweep", points=1)
-    return {name: 1e3 * float(block[f"v({pair[0]})"][0] - whole[f"v({pair[1]})"][0])
-            for name, pair in DC_NODES.items()}
+    names = [f"bias_{key}" for key in BIAS_DEVICES]
+    # wrdata repeats a one-point vector down the AC run's frequency column
+    block = read_wrdata(directory / "bias_blocks.dat", names, points=POINTS)
+    whole = read_wrdata(directory / "bias_ip.dat", names, points=POINTS)
+    for data in (block, whole):
+        if any(np.ptp(data[name]) != 0 for name in names):
+            raise DataError(f"{data.path.name}: a collector current changes along the file")
+    differences = {}
+    for key, name in zip(BIAS_DEVICES, names):
+        if not whole[name][0] > 0:
+            raise DataError(f"bias_ip.dat: {key} carries no collector current")
+        differences[key] = 100 * float(block[name][0] / whole[name][0] - 1)
+    return differences
