@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lna.model import blocks, cascade
+from lna.model import blocks, cascade, nonlinear
 from lna.model.spice import corner_files
 from lna.spice_data import DataError, decimal
 
@@ -49,6 +49,13 @@ def measure(directory, header, netlist):
         "block_leakage_db": blocks.leakage_db(directory),
     })
 
+    # polynomial nonlinearity from the block transients
+    tones = nonlinear.iip3_figures(directory, header, netlist)
+    if set(tones) & set(figures):
+        raise DataError(f"figures printed twice: {', '.join(sorted(set(tones) & set(figures)))}")
+    figures.update(tones)
+    children = os.times()
+    log(f"CPU time with the tone runs {children.children_user + children.children_system:.1f} s in ngspice")
     return figures
 
 
