@@ -1,5 +1,6 @@
 """The model bench: block runs at one corner, their cascade, and the whole IP beside it."""
 
+import json
 import os
 import sys
 import time
@@ -7,21 +8,47 @@ from pathlib import Path
 
 import numpy as np
 
+from lna import noise as noise_data
 from lna.model import blocks, cascade, nonlinear
 from lna.model.spice import corner_files
+from lna.sparam import s_db
 from lna.spice_data import DataError, decimal
+
+CURVES = "model_curves.json"
 
 
 def log(text):
     print(text, file=sys.stderr)
 
 
+def write_curves(path, network, directory):
+    """The cascade's curves beside the whole IP's noise figure, for the datasheet's plots."""
+    magnitude_db = s_db(network)
+    frequency, inoise = noise_data.read_noise(Path(directory) / "ip_noise.dat")
+    curves = {
+        "frequency_hz": network.f.tolist(),
+        "s21_db": magnitude_db[:, 1, 0].tolist(),
+        "s11_db": magnitude_db[:, 0, 0].tolist(),
+        "s22_db": magnitude_db[:, 1, 1].tolist(),
+        "nf_db": (10 * np.log10(cascade.noise_factor(network))).tolist(),
+        "nfmin_db": network.nfmin_db.tolist(),
+        "rn_ohm": network.rn.tolist(),
+        "z_opt_ohm": [[value.real, value.imag] for value in network.z_opt],
+        "ip_frequency_hz": np.asarray(frequency).tolist(),
+        "ip_nf_db": noise_data.noise_figure_db(inoise).tolist(),
+    }
+    Path(path).write_text(json.dumps(curves) + "\n")
+
+
 def measure(directory, header, netlist):
     start = time.process_time()
+    (Path(directory) / CURVES).unlink(missing_ok=True)
     blocks.run(directory, header, netlist)
 
     parts = blocks.read_blocks(directory)
-    model = cascade.figures(blocks.model_network(parts))
+    network = blocks.model_network(parts)
+    model = cascade.figures(network)
+    write_curves(Path(directory) / CURVES, network, directory)
     whole = blocks.ip_figures(directory)
 
     # stage noise parameters at 6 GHz, for the log
