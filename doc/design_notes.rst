@@ -315,6 +315,100 @@ Crossings outside the locked corners
   and VCC 2.75 V (ss, -20 C) switch within 3.8 ns, reach 2.75 V and 0 V, and stay off while
   VDD is low (``level_shifter`` bench, schematic).
 
+Output stage alone from 50 ohm
+  The ``stage2_noise`` bench (the output stage alone, driven from a noiseless 50 ohm source,
+  extracted core) gives 7.50 dB at tt and 8.78 dB at slow_hot, greatest in band (``signoff
+  sim`` of commit 6310db7), against the 4.5 dB that the plan budgeted after finding 7 of its
+  review. The input stage's available gain carries it, and the whole IP's NF stays at 4.36 dB
+  at worst, but the output stage is the larger share of the noise at 10.6 GHz. Nothing was
+  changed for it.
+
+Later subcircuit definitions are ignored
+  ngspice keeps the first definition of a subcircuit and ignores later ones with only a
+  warning, so a schematic included after ``$SIGNOFF_NETLIST`` leaves the extracted core in
+  place without any error. The model's transient decks include
+  ``build/xschem/lna_input_stage.spice`` and ``lna_output_stage.spice`` first, and their logs
+  show the extracted definitions ignored (``tone_model``, tt).
+
+Short transients overstated the low-level compression
+  In 2 ns single-tone runs of the input stage, a3 read 36, 25 and 20 at 10, 20 and 40 mV EMF
+  (tt, schematic), and at 5 ns 20.5, 19.6 and 17.7, because the bias was still settling. The
+  model now takes a1 from a 2 mV run in the same window and fits a2 and a3 at 30 and 60 mV, in
+  2.5 ns runs. Going from 3 ns to 2.5 ns moved IIP3 by under 0.04 dB.
+
+A three-level fit followed its top level
+  Levels of 40, 80 and 120 mV gave the input stage an a3 of 0.2 at slow_hot, an intercept of
+  +16.8 dBm. Its gain falls 1.75 % at 110 mV and 4.6 % at 140 mV, so the fifth-order term took
+  over the fit. The levels are now 2, 30 and 60 mV, near the two-tone test's own
+  (``tone_model``, slow_hot, schematic).
+
+The model's IIP3 reads above the two-tone figure
+  The cascade gives -10.52 dBm at tt and -11.71 dBm at slow_cold, against -11.06 and -12.65 dBm
+  from the two-tone run of the same schematic core (``twotone --schematic``). The same
+  single-tone runs fitted from source to RFOUT in one piece give -10.06 and -11.28 dBm, so the
+  gap comes from single-tone against two-tone behaviour at 6 GHz and not from the cascade. The
+  2 a1 a2 b2 term (about 23 % of c3) is an upper estimate, because CC12 blocks its DC route.
+
+Design equations of the shunt-feedback stages
+  ``lna/model/equations.py`` holds single-loop forms derived from "Design of a SiGe HBT UWB
+  Low-Noise Amplifier Based on a Darlington-Cascode Structure", Section 1.1, whose loop closes
+  through two transistors. With gm' = gm/(1 + gm RE), Zin = (RF + ZL)/(1 + gm' ZL),
+  Zout = (RF + Rs)/(1 + gm' Rs) in parallel with the collector resistor and
+  Av = -(gm' RF - 1) ZL/(RF + ZL). The device's input noise voltage enters as
+  en^2 (1 + Rs/RF)^2, and the feedback resistor adds about Rs/RF to the noise factor. The
+  paper's equation (11) adds en^2 and en^2 Rs^2/RF^2 as uncorrelated powers and drops the
+  cross term. For lna_input_stage at tt (schematic, Q1 at 3.17 mA, RF1 364.5 ohm) the forms give
+  Zin = 52.1 - 22.1j ohm against 51.5 - 24.2j ohm from AC (3.7 %), and NF 2.57 dB against
+  2.68 dB from .noise (``tests/test_model_equations.py``).
+
+A DC-coupled test load saturated Q1C
+  In the deck that checks the equations on the input stage, a 159.5 ohm load on MID without a
+  blocking capacitor put 0.86 V forward across Q1C's base-collector junction. A 1 nF blocking
+  capacitor fixed it.
+
+Power grid refused a 40 um core
+  The first ``logic_flow`` run (die 80 x 80 um, core 40 x 40 um) stopped in pdngen with
+  PDN-0185. The platform's TopMetal1 and TopMetal2 straps start 13.6 um into the core and need
+  40 um more, so the core must be at least 53.6 um each way. The core is now 54.24 x 56.70 um,
+  20 um inside a 94.56 x 99.54 um die, where the ring fits, and the 43 cells fill 22 % of it.
+
+Logic flow figures voided for an unread netlist
+  In the first ``signoff sim`` of ``logic_flow`` the command never read ``$SIGNOFF_NETLIST``, so
+  signoff left all three rows unmeasured. The bench now converts the lna_test_ctrl subcircuit of
+  that netlist to Verilog and proves the routed netlist equal to it from reset in Yosys (SAT
+  induction with the kit's Liberty as cell models), after checking that every register takes
+  CLK directly and resets to 0.
+
+The router left violations without failing the flow
+  A probe run stopped after the first detailed-route iteration ended with two Metal2 shorts,
+  yet the route step exited 0 and wrote its database. The bench therefore counts the markers in
+  the router's DRC report and requires the last count in the router's log to agree, rather than
+  trusting the flow's exit status.
+
+The stock flow's netlists and make logic
+  Both netlists come from rtl/lna_test_ctrl.sv with the kit's typical Liberty, but the stock
+  flow maps with its ABC speed script and ``make logic`` with Yosys's default abc call.
+  ``make logic-flow`` at commit dcec97c gives:
+
+  ======================  ==========  ==============  ===========
+  Cells                   make logic  flow synthesis  flow routed
+  ======================  ==========  ==============  ===========
+  sg13g2_dfrbpq_1                  8               8            8
+  inverters                        3               3            3
+  other logic gates               14              20           20
+  buffers (port, clock)            0               0            9
+  hold delay cells                 0               0            3
+  total                           25              31           43
+  area (um2)                   549.8           607.8        727.5
+  ======================  ==========  ==============  ===========
+
+  The netlists differ. The flow's synthesis uses more two- and four-input NOR gates and some
+  drive-2 cells, and routing adds six port buffers, three clock-tree buffers and three
+  sg13g2_dlygate4sd3_1 for hold on MODE and RST_N. The eight registers are the same, and Yosys
+  proves both flow netlists equal to ``make logic``'s from reset by 3-step induction. The
+  whole-IP benches keep simulating the ``make logic`` netlist, and every ``logic_flow`` run
+  proves the routed netlist equal to it.
+
 Open in this revision
   The ``signoff run`` of commit 2a623a4 (extracted core) meets every locked row that has a bench,
   at every corner, and both block configurations end in SIGNOFF PASS. Its fault check failed

@@ -32,8 +32,8 @@ item stands in ``signoff/pending``.
      - serious
      - S21 aimed at 15 dB, Q3 heavily degenerated and biased at 5.4 mA, stage values set by a
        search that maximised the two-tone IIP3 under the S21, match and NF limits.
-     - ``make iip3`` at typical (result in the design notes). The ``iip3`` row waits for the
-       model (not built yet).
+     - ``make iip3`` (two-tone, outside CI) and the ``model`` bench's ``iip3_dbm`` at every
+       corner. The row misses and stands in ``signoff/pending`` (see R4).
    * - 3
      - Dropping resistors protect only while current flows, and the idle detector keeps VCC
        across its followers.
@@ -47,7 +47,8 @@ item stands in ``signoff/pending``.
        highest gain were in none.
      - serious
      - Four locked corners including ``slow_hot``; the remaining crossings are run outside CI.
-     - Locked corners. The crossing runs are not built yet.
+     - Locked corners, and ``make crossings`` (outside CI) for the rest, with its figures in the
+       design notes.
    * - 5
      - A matched shunt-feedback stage may never reach a loop gain of 1, so a phase-margin row
        has nothing to measure.
@@ -75,8 +76,11 @@ item stands in ``signoff/pending``.
      - The reference paper's equations model a loop through two transistors, which does not fit
        our single-stage loops.
      - moderate
-     - Single-loop forms to be derived for the model.
-     - Not built yet (comes with the model).
+     - Single-loop forms derived in ``lna/model/equations.py``, with Zin = (RF + ZL)/(1 + gm' ZL)
+       and the input noise voltage entering as en^2 (1 + Rs/RF)^2.
+     - ``tests/test_model_equations.py``: the equations against ngspice AC and .noise of an
+       ideal-element stage of known gm, RF and RL, and against lna_input_stage at tt on the
+       schematic (Zin within 3.7 %, NF within 0.11 dB, targets 5 % and 0.2 dB).
    * - 9
      - The test-mode transient must let TEST settle twice into the meter's 20 pF, which could
        run past the CI time.
@@ -114,8 +118,8 @@ item stands in ``signoff/pending``.
      - serious
      - RL2 150 ohm, RE3 19 ohm and RF2 330 ohm. A bleed into the cascode and a larger RE1 were
        tried and dropped. The plan's -9.5 dBm is not reached.
-     - ``make iip3 CORNER=...`` (outside CI) and ``doc/attempts/iip3.rst``. The ``iip3`` row waits
-       for the model and stands in ``signoff/pending``.
+     - ``make iip3 CORNER=...`` (outside CI), the ``model`` bench at every corner and
+       ``doc/attempts/iip3.rst``. The ``iip3`` row misses and stands in ``signoff/pending``.
    * - R5
      - S21 at slow_hot had 0.39 dB of margin on the schematic, which left out the MIM bottom
        plates and the real wiring. Estimated plates alone took it under 13 dB.

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Datasheet curves from the run folders of a whole signoff run (build/signoff/uwb_lna/spec).
 
-Writes doc/img/sparam.png, noise.png and testpin.png. The PNG files are generated: rerun this
+Writes doc/img/sparam.png, noise.png and testpin.png, and iip3.png from the runs of
+make iip3-sweep (build/signoff/iip3_sweep_CORNER). The PNG files are generated: rerun this
 script after the run that the datasheet names and commit them with it.
 """
 
@@ -69,14 +70,30 @@ def sparam_plot():
 
 
 def noise_plot():
-    figure, axis = plt.subplots(figsize=(4.8, 3.4))
+    """NF of the extracted transistors with the model beside it, and the model's NF over source resistance."""
+    figure, (spectrum, source) = plt.subplots(1, 2, figsize=(9, 3.4))
+    resistance = np.linspace(15, 150, 100)
     for corner in CORNERS:
         frequency, inoise = noise.read_noise(folder("noise", corner) / noise.NOISE_FILE)
-        axis.plot(frequency / 1e9, noise.noise_figure_db(inoise), label=corner)
-    axis.axhline(5, color="k", linewidth=0.8)
-    axis.set_ylabel("Noise figure (dB)")
-    band(axis)
-    axis.legend(fontsize=8)
+        line, = spectrum.plot(frequency / 1e9, noise.noise_figure_db(inoise), label=corner)
+        curves = json.loads((folder("model", corner) / "model_curves.json").read_text())
+        model_ghz = np.asarray(curves["frequency_hz"]) / 1e9
+        spectrum.plot(model_ghz, curves["nf_db"], color=line.get_color(), linestyle="--")
+
+        # Fmin + Rn/Rs |1 - Rs Yopt|^2 for a real source, at 6 GHz
+        index = int(np.argmin(np.abs(model_ghz - 6)))
+        fmin = 10 ** (curves["nfmin_db"][index] / 10)
+        z_opt = complex(*curves["z_opt_ohm"][index])
+        factor = fmin + curves["rn_ohm"][index] / resistance * np.abs(1 - resistance / z_opt) ** 2
+        source.plot(resistance, 10 * np.log10(factor), color=line.get_color(), label=corner)
+    spectrum.axhline(5, color="k", linewidth=0.8)
+    spectrum.set_ylabel("NF, extracted solid, model dashed (dB)")
+    band(spectrum)
+    spectrum.legend(fontsize=8, loc="center right")
+    source.axvline(50, color="k", linewidth=0.8)
+    source.set_xlabel("Source resistance (ohm)")
+    source.set_ylabel("NF at 6 GHz, model (dB)")
+    source.grid(True, linewidth=0.4)
     save(figure, "noise.png")
 
 
@@ -117,11 +134,41 @@ def testpin_plot():
     save(figure, "testpin.png")
 
 
+def printed(path):
+    """The "name = number" lines of a command bench's log."""
+    if not path.is_file():
+        sys.exit(f"{path}: not found")
+    figures = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name.strip()] = float(value)
+    return figures
+
+
+def iip3_plot():
+    """The model's IIP3 over the band, from make iip3-sweep at tt and slow_cold."""
+    figure, axis = plt.subplots(figsize=(4.8, 3.4))
+    for corner in ("tt", "slow_cold"):
+        figures = printed(Path(f"build/signoff/iip3_sweep_{corner}/spec/tone_sweep/{corner}/command.log"))
+        points = sorted((float(name[5:-7].replace("p", ".")), value) for name, value in figures.items()
+                        if name.startswith("iip3_") and name.endswith("ghz_dbm"))
+        if not points:
+            sys.exit(f"iip3_sweep_{corner}: no IIP3 figures")
+        axis.plot(*zip(*points), marker="o", label=f"{corner}, model")
+    axis.axhline(-10, color="k", linewidth=0.8)
+    axis.set_ylabel("IIP3 (dBm)")
+    band(axis)
+    axis.legend(fontsize=8)
+    save(figure, "iip3.png")
+
+
 def main():
     OUTPUT.mkdir(parents=True, exist_ok=True)
     sparam_plot()
     noise_plot()
     testpin_plot()
+    iip3_plot()
 
 
 if __name__ == "__main__":
