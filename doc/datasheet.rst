@@ -12,7 +12,8 @@ mode lets a tester with one 6 GHz source estimate the gain from a single DC pin.
 The amplifier core (both stages with their feedback) is drawn, and every figure marked
 extracted comes from its extracted netlist, with the bias network, detector, multiplexer, level
 shifters and logic simulated from their schematics. Figures marked schematic depend on those
-blocks. Every simulation is ngspice through ``signoff``.
+blocks. Figures marked model come from the Python model in ``lna/model``, which cascades block
+simulations of the same corner. Every simulation is ngspice through ``signoff``.
 
 Pins
 ----
@@ -58,169 +59,152 @@ Pins
 The core supply is switched by an hv PMOS header that is on only while IREF flows, so the
 amplifier draws no current and no npn13G2 holds a supply across it without the reference.
 
-Electrical characteristics
---------------------------
-
-Least and greatest over the four locked corners (typical, slow process at 2.25 V and -20 C or
-85 C, fast process at 2.75 V and 85 C), in band (3.1 to 10.6 GHz) unless stated.
+Operating conditions
+--------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 10 10 8 18 18
+   :widths: 40 20 20 20
 
-   * - Parameter
+   * - Condition
      - Least
+     - Typical
      - Greatest
-     - Unit
-     - Limit
-     - Source
-   * - S21, least in band
-     - 13.66
-     - 14.83
-     - dB
-     - at least 13
-     - extracted
-   * - S21, least in band, ten mismatch samples at slow_hot
-     - 13.36
-     - 14.14
-     - dB
-     - at least 13
-     - extracted
-   * - Flatness of S21 in band
-     - 0.16
-     - 0.40
-     - dB
-     - 
-     - extracted
-   * - Noise figure, greatest in band
-     - 3.28
-     - 4.36
-     - dB
-     - at most 5
-     - extracted
-   * - S11, greatest in band
-     - -8.20
-     - -7.70
-     - dB
-     - at most -7
-     - extracted
-   * - S22, greatest in band
-     - -10.56
-     - -9.18
-     - dB
-     - at most -8
-     - extracted
-   * - Rollett K, least from 0.1 to 20 GHz
-     - 3.53
-     - 3.66
-     - 
-     - above 1
-     - extracted
-   * - Magnitude of delta, greatest from 0.1 to 20 GHz
-     - 0.93
-     - 0.96
-     - 
-     - below 1
-     - extracted
-   * - Phase margin of the input loop
-     - 124.6
-     - 148.2
-     - deg
-     - at least 45
-     - extracted
-   * - Phase margin of the output loop
-     - 128.4
-     - 130.8
-     - deg
-     - at least 45
-     - extracted
-   * - Transient gain, three tones at -40 dBm each
-     - 13.62
-     - 14.77
-     - dB
-     - at least 13
-     - extracted
-   * - Largest VCE of any npn13G2 at 2.75 V
-     - 1.29
-     - 1.40
-     - V
-     - at most 1.5
-     - schematic
-   * - Largest VCE at 2.75 V without IREF
-     - 0.51
-     - 0.69
-     - V
-     - at most 1.5
-     - schematic
-   * - Largest VCE at 2.75 V with the IREF pin open
-     - 0.01
-     - 0.38
-     - V
-     - at most 1.5
-     - schematic
-   * - Largest VCE at power-up, 2.75 V
-     - 1.22
-     - 1.32
-     - V
-     - at most 1.5
-     - schematic
-   * - Test-pin prediction error at 6 GHz
-     - 0
-     - 0.41
-     - dB
-     - at most 1
-     - schematic
-   * - Same, ten mismatch samples at tt, worst
-     - 
-     - 0.35
-     - dB
-     - at most 1
-     - schematic
-   * - Same, ten mismatch samples at slow_hot, worst
-     - 
-     - 0.45
-     - dB
-     - at most 1
-     - schematic
-   * - Supply power at tt, detector on
-     - 
-     - 24.75
-     - mW
-     - at most 26
-     - schematic
-   * - Supply power at tt, ten mismatch samples
-     - 23.11
-     - 25.68
-     - mW
-     - 
-     - schematic
-   * - IIP3 at 6 GHz (two-tone, outside CI)
-     - -12.72
-     - -11.11
-     - dBm
-     - at least -10
-     - extracted
+   * - VCC
+     - 2.25 V
+     - 2.5 V
+     - 2.75 V
+   * - VDD
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Temperature
+     - -20 C
+     - 27 C
+     - 85 C
+   * - IREF
+     -
+     - 100 uA
+     -
+   * - CLK
+     -
+     - 50 MHz
+     -
 
-The figures come from the ``signoff run`` of commit 2a623a4 in a clean clone, repeated with the
-same figures on commit fa55420. IIP3 is ``make iip3`` at tt and slow_cold on commit 0968cc7,
-which has the same amplifier and bias, and a detector (idle in mode 00) whose copy mirror was
-changed later. Figures marked schematic involve the bias network, detector or multiplexer, which
-are not drawn, with the extracted core. IIP3 misses its limit and stands in ``signoff/pending`` with its attempts in
-``doc/attempts/iip3.rst``.
+Each RF port sees a 50 ohm termination and a 50 fF pad. The four locked corners are tt (typical
+process, 2.5 V, 27 C), slow_cold and slow_hot (slow process with slow HBTs, resistors and
+capacitors, 2.25 V, -20 C or 85 C) and fast_hot (fast process and passives, 2.75 V, 85 C).
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 70
+
+   * - MODE
+     - Detector
+     - TEST connected to
+   * - 00
+     - off
+     - nothing (normal operation)
+   * - 01
+     - on
+     - detector output
+   * - 10
+     - on
+     - input-stage current sense
+   * - 11
+     - on
+     - nothing (detector settling)
+
+In mode 00 the amplifier runs alone and TEST is open. The other modes serve a production tester
+and are described under Test mode below.
+
+Electrical characteristics
+--------------------------
+
+The table holds every row of ``signoff/uwb_lna.toml``: the typical value, the least and greatest
+over the four corners with the corner that gave them, and the range over the fixed-seed mismatch
+samples where they were run. Source names the netlist behind each figure: extracted (the drawn
+core, the other blocks from their schematics), schematic (a figure set by the bias network,
+detector or multiplexer, simulated with the extracted core), model, or the logic's gate or
+routed netlist.
+
+.. include:: datasheet_figures.rst
+
+Figures from runs outside CI:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Value
+     - Run
+   * - IIP3 at 6 GHz, two tones at 5.9 and 6.1 GHz, -30 dBm each
+     - -11.11 dBm at tt, -12.72 dBm at slow_cold (extracted)
+     - ``make iip3``, commit 0968cc7
+   * - S11 of the input stage alone
+     - -7.71 dB worst (slow_hot, extracted)
+     - ``signoff run signoff/lna_input_stage.toml``, SIGNOFF PASS
+   * - S22 of the output stage alone
+     - -9.18 dB worst (slow_cold, extracted)
+     - ``signoff run signoff/lna_output_stage.toml``, SIGNOFF PASS
+   * - Noise figure of the output stage alone from 50 ohm, greatest in band
+     - 7.50 dB at tt, 8.78 dB at slow_hot (extracted)
+     - ``signoff sim`` of ``stage2_noise``, commit 6310db7
+
+The IIP3 row misses its limit at tt, slow_cold and slow_hot and stands in ``signoff/pending``,
+with three attempts in ``doc/attempts/iip3.rst``. The crossings of the specification's ranges
+that no locked corner covers are in the design notes. One of them, slow HBTs with fast
+resistors and capacitors at 2.25 V and 85 C, gives 12.48 dB of S21 and also stands in
+``signoff/pending``.
+
+Model
+-----
+
+The model takes each block's S-parameters and noise parameters from ngspice at the corner in
+hand, with the extracted stages. The blocks are cut from the whole IP at MID and RFOUT, so each
+sees its own bias and the idle multiplexer and detector as in the IP. The noise parameters
+(Fmin, Rn and the optimum source) come from a least-squares fit of .noise runs at five source
+impedances. scikit-rf cascades pad, input stage, output stage, idle detector and pad as noisy
+two-ports. A polynomial y = a1 x + a2 x^2 + a3 x^3 for each stage, fitted from 2.5 ns
+single-tone transients at 6 GHz on the schematic, gives the IIP3. The model also holds the
+single-loop shunt-feedback equations of both stages (``lna/model/equations.py``).
+
+.. include:: datasheet_model.rst
+
+The model's noise figure at 6 GHz agrees with the whole IP's .noise on the extracted core to a
+few thousandths of a dB, because both see the same blocks. Its IIP3 reads 0.5 to 0.9 dB above
+the two-tone runs of the whole IP, since the single-tone fit leaves out part of the stages'
+memory at 6 GHz (see the design notes).
 
 Curves
 ------
 
 .. figure:: img/sparam.png
 
-   S21 (left) and S11 and S22 (right) at the four corners. The grey band is 3.1 to 10.6 GHz.
+   S21 (left) and S11 and S22 (right) at the four corners, extracted core. The grey band is 3.1
+   to 10.6 GHz.
 
 .. figure:: img/noise.png
 
-   Noise figure from a 50 ohm source at the four corners.
+   Noise figure from 50 ohm at the four corners, the extracted transistors solid and the model
+   dashed (left), and the model's noise figure at 6 GHz over the source resistance (right).
 
-Both plots are made by ``scripts/datasheet_plots.py`` from ``signoff sim`` runs of the extracted
-core.
+.. figure:: img/iip3.png
+
+   IIP3 over the band from the model at tt and slow_cold (``make iip3-sweep``, schematic stages).
+
+.. figure:: img/testpin.png
+
+   Mode 01 reading against S21 at 6 GHz at each corner (large dots) and over the mismatch samples
+   at tt and slow_hot (small dots), with the law that the tester inverts (left), and the error of
+   the predicted S21 (right).
+
+``scripts/datasheet_plots.py`` makes the plots from the run folders of the whole ``signoff run``
+named above, and from the runs of ``make iip3-sweep``.
 
 Layout
 ------
@@ -246,26 +230,6 @@ Test mode
 In normal operation (mode 00) the detector is off and TEST is open. The tester applies a
 -30 dBm tone at 6 GHz, selects mode 01 and reads the detector on TEST, then selects mode 10 and
 reads a voltage proportional to Q1's current. The gain follows from the two readings.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 18 70
-
-   * - MODE
-     - Detector
-     - TEST connected to
-   * - 00
-     - off
-     - nothing (normal operation)
-   * - 01
-     - on
-     - detector output
-   * - 10
-     - on
-     - input-stage current sense
-   * - 11
-     - on
-     - nothing (detector settling)
 
 MODE is registered on CLK. When the selected source changes, both switches stay open for two
 cycles before the new one closes, so the detector and the current sense are never joined. With

@@ -8,6 +8,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lna.logic_equiv import EquivalenceError, spice_text  # noqa: E402
+
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 GATES = ROOT / "build/logic/lna_test_ctrl_gates.v"
 BENCH = ROOT / "tests/logic/tb_lna_test_ctrl.sv"
@@ -54,28 +58,14 @@ def need(figures, name, bench):
     return int(figures[name])
 
 
-def spice_text(path, seen=()):
-    """The netlist at path with its .include files read in, as ngspice would."""
-    path = Path(path).resolve()
-    if path in seen:
-        stop(f"{path} includes itself")
-    if not path.is_file():
-        stop(f"netlist {path} is missing")
-    parts = []
-    for line in path.read_text().splitlines():
-        include = re.match(r"^\.include\s+\"?([^\"\s]+)\"?", line, re.I)
-        if include:
-            name = Path(include.group(1))
-            parts.append(spice_text(name if name.is_absolute() else path.parent / name, (*seen, path)))
-        else:
-            parts.append(line)
-    return "\n".join(parts)
-
-
 def check_netlist(path):
     if not path or not Path(path).is_file():
         stop("SIGNOFF_NETLIST names no file")
-    body = re.search(r"^\.subckt lna_test_ctrl .*?^\.ends", spice_text(path), re.M | re.S | re.I)
+    try:
+        text = spice_text(path)
+    except EquivalenceError as error:
+        stop(str(error))
+    body = re.search(r"^\.subckt lna_test_ctrl .*?^\.ends", text, re.M | re.S | re.I)
     if not body:
         stop(f"{path} has no lna_test_ctrl")
     spice_cells = sorted(re.findall(r"^x\S+\s.*?\s(sg13g2_\w+)\s*$", body.group(0), re.M | re.I))

@@ -17,7 +17,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from datasheet_table import printed  # noqa: E402
 from lna import noise, sparam, testpin  # noqa: E402
 
 RUN = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/uwb_lna/spec")
@@ -132,18 +134,6 @@ def testpin_plot():
     for axis in (reading, error):
         axis.grid(True, linewidth=0.4)
     save(figure, "testpin.png")
-
-
-def printed(path):
-    """The "name = number" lines of a command bench's log."""
-    if not path.is_file():
-        sys.exit(f"{path}: not found")
-    figures = {}
-    for line in path.read_text().splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name.strip()] = float(value)
-    return figures
 
 
 def iip3_plot():

@@ -49,6 +49,19 @@ at slow_hot needed. ``make iip3`` on the whole IP with the extracted core (commi
 the idle detector's copy mirror changed) gives -11.11 dBm at tt, with 14.42 dB of gain, and
 -12.72 dBm at slow_cold, with 14.57 dB. The supply power at tt is near 25 mW, so about 1 mW is left under the limit.
 
+The model's figures
+-------------------
+
+The row itself is judged on the model bench, which cascades polynomial fits of each stage from
+single-tone transients on the schematic (``signoff sim signoff/uwb_lna.toml model`` at each
+corner, commit 0a65e47). It gives -10.52 dBm at tt, -10.25 dBm at slow_hot, -11.71 dBm at
+slow_cold and -9.26 dBm at fast_hot, so the row is met at fast_hot only. The model reads 0.5 to
+0.9 dB above the two-tone runs of the same schematic (-11.06 dBm at tt and -12.65 dBm at
+slow_cold), and its split by stage puts the input stage at -3.95 dBm and the output stage at
+-7.95 dBm, referred to RFIN, at tt. The cascade's third-order term takes about 23 % from the
+second-order products of the two stages. The best figure at a failing corner is -10.25 dBm at
+slow_hot.
+
 Why the row is out of reach here
 --------------------------------
 
