@@ -311,9 +311,9 @@ Crossings outside the locked corners
 
   The slow-HBT case with fast passives misses the S21 limit by 0.52 dB. Low-end resistors lower
   RL2 and RC1 and with them the gain, while the slow HBT has its lowest ft at 85 C. It is not
-  mended in this revision and stands in ``signoff/pending``. The level shifters at VDD 1.08 V
-  and VCC 2.75 V (ss, -20 C) switch within 3.8 ns, reach 2.75 V and 0 V, and stay off while
-  VDD is low (``level_shifter`` bench, schematic).
+  mended in this revision and stands in ``signoff/pending``, with its analysis and attempts
+  below. The level shifters at VDD 1.08 V and VCC 2.75 V (ss, -20 C) switch within 3.8 ns,
+  reach 2.75 V and 0 V, and stay off while VDD is low (``level_shifter`` bench, schematic).
 
 Output stage alone from 50 ohm
   The ``stage2_noise`` bench (the output stage alone, driven from a noiseless 50 ohm source,
@@ -408,6 +408,28 @@ The stock flow's netlists and make logic
   proves both flow netlists equal to ``make logic``'s from reset by 3-step induction. The
   whole-IP benches keep simulating the ``make logic`` netlist, and every ``logic_flow`` run
   proves the routed netlist equal to it.
+
+S21 at the slow-HBT crossing followed the resistor sheet
+  With ss and a wcs HBT against bcs resistors and capacitors (2.25 V, 85 C), S21 at 3.1 GHz fell
+  from 13.66 dB (slow_hot) to 12.48 dB, a full decibel of it in the first stage (``sparam``,
+  extracted core, commit 6310db7). RF1 at the low sheet accounts for 0.89 dB and RC1 for
+  0.33 dB, while Q1's current rose only 4 % against RC1's 17 % fall, because RE1's drop is the
+  replica's drop less a fixed Vbe difference of about 85 mV. No change that keeps every locked
+  margin was found, so the case stays pending with three attempts in
+  ``doc/attempts/crossing_slow_hbt_fast_passives.rst``.
+
+Q1's replica resistor in rppd lost the current at 85 C
+  RR1 in rppd with its 27 C value took Q1 13 % down at slow_hot and S21 there to 13.18 dB,
+  because the rsil TC is what keeps the replica's drop up where the Widlar current falls short
+  of PTAT (``sparam``, extracted core). Sized to hold slow_hot, it put 1.7 mW more on the supply
+  at tt, and with the old calibration it moved the test-pin prediction error to 0.55 dB at
+  fast_hot. RR1 stays rsil.
+
+A wider RE1 bypass bought the crossing with IIP3
+  CE1 at 76 um square with RF1 at 2.755 um and RF2 at 2.235 um gave 13.17 dB at the crossing and
+  more margin on every RF row at every locked corner, but IIP3 at tt fell from -11.11 to
+  -12.53 dBm (``twotone``, extracted core). Q3 5 % up won back 0.46 dB for 0.82 mW. The change
+  was not kept.
 
 Open in this revision
   The ``signoff run`` of commit 2a623a4 (extracted core) meets every locked row that has a bench,
