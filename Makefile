@@ -65,11 +65,17 @@ logic-flow: $(LOGIC)
 	$(PYTHON) flow/logic_flow.py
 	$(PYTHON) flow/logic_compare.py
 
+# The two block runs take seconds of CPU, so they go beside the whole-IP run and print after it.
 test: netlist logic layout extracted
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/lna_input_stage.toml
-	signoff run signoff/lna_output_stage.toml
-	signoff run $(CONFIG)
+	@mkdir -p build/signoff
+	@signoff run signoff/lna_input_stage.toml > build/signoff/lna_input_stage.log 2>&1 & input=$$!; \
+	signoff run signoff/lna_output_stage.toml > build/signoff/lna_output_stage.log 2>&1 & output=$$!; \
+	echo signoff run $(CONFIG); signoff run $(CONFIG); models=$$?; \
+	wait $$input; input=$$?; wait $$output; output=$$?; \
+	for name in lna_input_stage lna_output_stage; do \
+	  echo; echo signoff run signoff/$$name.toml; cat build/signoff/$$name.log; done; \
+	test $$input -eq 0 && test $$output -eq 0 && test $$models -eq 0
 
 pytest:
 	$(PYTHON) -m pytest -q tests

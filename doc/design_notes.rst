@@ -431,6 +431,22 @@ A wider RE1 bypass bought the crossing with IIP3
   -12.53 dBm (``twotone``, extracted core). Q3 5 % up won back 0.46 dB for 0.82 mW. The change
   was not kept.
 
+KLU stopped one mismatch sample at its operating point
+  The transient benches (testmode, function, headroom and powerup) moved to the KLU solver, which
+  gave the same figures with about a fifth less CPU. In the first CI run with it, testmode at
+  slow_hot sample 10 stopped with "Transient op failed, timestep too small" after singular-matrix
+  warnings on an hv PMOS source node in the bias network and on the detector output (clean-clone
+  ``.ci/run`` of commit dbba8aa). The same deck converged with the default solver, and with KLU
+  once every node had a 1 Tohm shunt (``.option rshunt=1e12``), which the four decks now carry.
+
+The RE3 fault stalled the model's tone runs
+  With RE3 planted at twice its length, the input stage's 2.5 ns tone run at fast_hot took
+  459 s in the fault check of the first CI run with the model (clean-clone ``.ci/run`` of commit
+  dbba8aa) and ran past the runner's 600 s limit when repeated, with no error and a normal
+  number of time points, so Newton was stalling at each step. A 1 Tohm shunt on every node
+  (``.option rshunt=1e12``) brought the same deck to 25 s and leaves the model's figures at tt
+  unchanged to the printed digit, so both tone decks carry it.
+
 Open in this revision
   The ``signoff run`` of commit 2a623a4 (extracted core) meets every locked row that has a bench,
   at every corner, and both block configurations end in SIGNOFF PASS. Its fault check failed

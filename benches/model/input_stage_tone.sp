@@ -28,6 +28,10 @@ vsense mid in2 dc 0
 xin p1 fb1 fb1 vb1 vcas1 mid isense vcca 0 lna_input_stage
 xout in2 fb2 fb2 vb2 vcas2 p2 vcca 0 lna_output_stage
 
+* A 1 Tohm shunt on every node keeps Newton from stalling where a resize leaves a node
+* nearly floating (a tenfold slower run before)
+.option rshunt=1e12
+
 .control
 set wr_vecnames
 set wr_singlescale

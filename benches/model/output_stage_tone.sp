@@ -22,6 +22,10 @@ cpad2 p2 0 50f
 
 xout mid fb2 fb2 vb2 vcas2 p2 vcca 0 lna_output_stage
 
+* A 1 Tohm shunt on every node keeps Newton from stalling where a resize leaves a node
+* nearly floating (a tenfold slower run before)
+.option rshunt=1e12
+
 .control
 set wr_vecnames
 set wr_singlescale
