@@ -38,9 +38,8 @@ xrep_rc2 rep_rc2 0 0 rppd w=1e-6 l=2.04e-6 m=1 b=0
 vrep_rb2 rep_rb2 0 10m
 xrep_rb2 rep_rb2 0 0 rppd w=0.5e-6 l=5.5e-6 m=1 b=0
 
-* KLU gives the same figures here with a fifth less CPU; it stays out of .noise decks.
-* Its operating point can meet a singular matrix, which a 1 Tohm shunt on every node mends.
-.option klu rshunt=1e12
+* KLU gives the same figures here with a fifth less CPU; it stays out of .noise decks
+.option klu
 
 .control
 set wr_vecnames

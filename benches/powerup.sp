@@ -25,9 +25,8 @@ cpad2 p2 0 50f
 
 xdut p1 p2 vcc vdd 0 iref test clk rst_n mode0 mode1 uwb_lna
 
-* KLU gives the same figures here with a fifth less CPU; it stays out of .noise decks.
-* Its operating point can meet a singular matrix, which a 1 Tohm shunt on every node mends.
-.option klu rshunt=1e12
+* KLU gives the same figures here with a fifth less CPU; it stays out of .noise decks
+.option klu
 
 .control
 set wr_vecnames

@@ -19,10 +19,6 @@ cpad2 p2 0 50f
 
 xdut p1 p2 vcc vdd 0 iref test clk rst_n mode0 mode1 uwb_lna
 
-* KLU gives the same figures here with a fifth less CPU; it stays out of .noise decks.
-* Its operating point can meet a singular matrix, which a 1 Tohm shunt on every node mends.
-.option klu rshunt=1e12
-
 .control
 set wr_vecnames
 set wr_singlescale

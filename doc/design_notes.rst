@@ -431,13 +431,16 @@ A wider RE1 bypass bought the crossing with IIP3
   -12.53 dBm (``twotone``, extracted core). Q3 5 % up won back 0.46 dB for 0.82 mW. The change
   was not kept.
 
-KLU stopped one mismatch sample at its operating point
+KLU stopped mismatch samples at their operating point
   The transient benches (testmode, function, headroom and powerup) moved to the KLU solver, which
   gave the same figures with about a fifth less CPU. In the first CI run with it, testmode at
   slow_hot sample 10 stopped with "Transient op failed, timestep too small" after singular-matrix
   warnings on an hv PMOS source node in the bias network and on the detector output (clean-clone
-  ``.ci/run`` of commit dbba8aa). The same deck converged with the default solver, and with KLU
-  once every node had a 1 Tohm shunt (``.option rshunt=1e12``), which the four decks now carry.
+  ``.ci/run`` of commit dbba8aa). A 1 Tohm shunt on every node mended that sample, but sample 4
+  then failed the same way (``signoff sim`` of testmode, all corners and samples, commit
+  242609b with the shunt), while the default solver converged on both. testmode is back on the
+  default solver. function, headroom and powerup keep KLU, which passed at every corner in that
+  CI run.
 
 The RE3 fault stalled the model's tone runs
   With RE3 planted at twice its length, the input stage's 2.5 ns tone run at fast_hot took
