@@ -133,7 +133,7 @@ routed netlist.
 
 .. include:: datasheet_figures.rst
 
-Figures from runs outside CI:
+Figures from the block configurations and from runs outside CI:
 
 .. list-table::
    :header-rows: 1
@@ -147,10 +147,10 @@ Figures from runs outside CI:
      - ``make iip3``, commit 0968cc7
    * - S11 of the input stage alone
      - -7.71 dB worst (slow_hot, extracted)
-     - ``signoff run signoff/lna_input_stage.toml``, SIGNOFF PASS
+     - ``signoff run signoff/lna_input_stage.toml`` in the same ``.ci/run``, SIGNOFF PASS
    * - S22 of the output stage alone
      - -9.18 dB worst (slow_cold, extracted)
-     - ``signoff run signoff/lna_output_stage.toml``, SIGNOFF PASS
+     - ``signoff run signoff/lna_output_stage.toml`` in the same ``.ci/run``, SIGNOFF PASS
    * - Noise figure of the output stage alone from 50 ohm, greatest in band
      - 7.50 dB at tt, 8.78 dB at slow_hot (extracted)
      - ``signoff sim`` of ``stage2_noise``, commit 6310db7
@@ -195,7 +195,8 @@ Curves
 
 .. figure:: img/iip3.png
 
-   IIP3 over the band from the model at tt and slow_cold (``make iip3-sweep``, schematic stages).
+   IIP3 over the band from the model at tt and slow_cold (``make iip3-sweep`` at commit ce75ae9,
+   schematic stages).
 
 .. figure:: img/testpin.png
 

@@ -451,19 +451,25 @@ The RE3 fault stalled the model's tone runs
   unchanged to the printed digit, so both tone decks carry it.
 
 Open in this revision
-  The ``signoff run`` of commit 2a623a4 (extracted core) meets every locked row that has a bench,
-  at every corner, and both block configurations end in SIGNOFF PASS. Its fault check failed
-  because the RF1 patch no longer applied after a resize of RF1, and the patch was made again. Still open are IIP3
-  (-11.11 dBm at tt and -12.72 dBm at slow_cold, ``make iip3``, with three attempts in
-  ``doc/attempts/iip3.rst``), the model, the logic flow, the slow-HBT crossing with fast
-  passives, and the test-pin law's tracking at slow_hot (above). The thinnest margins are S11
-  at slow_hot (-7.70 dB against -7 dB) and S21 at slow_hot (13.66 dB against 13 dB). The
-  multiplexer's own block bench still runs in no configuration; the powerup bench shows that
-  TEST stays within 17 mV while the supplies come up.
+  The ``signoff run`` in the clean-clone ``.ci/run`` of commit 7bd0567 (extracted core) meets
+  every locked row except iip3 at every corner, both block configurations end in SIGNOFF PASS,
+  and all four planted faults are caught. IIP3 from the model is -10.52 dBm at tt, -10.25 dBm
+  at slow_hot and -11.71 dBm at slow_cold, and -9.26 dBm (met) at fast_hot, with three attempts
+  in ``doc/attempts/iip3.rst``. The slow-HBT crossing with fast passives (12.48 dB of S21) and the
+  test-pin law's tracking at slow_hot (0.25 dB rms against a 0.20 dB spread) stay open, each
+  with three attempts under ``doc/attempts/``. The thinnest margins are S11 at slow_hot
+  (-7.70 dB against -7 dB) and S21 at slow_hot (13.66 dB against 13 dB). The output stage alone
+  has 7.5 dB of NF from 50 ohm at tt, against the plan's 4.5 dB. The multiplexer's own block
+  bench still runs in no configuration.
 
 CPU time
-  The ``.ci/run`` of commit fa55420 in a clean clone took 27.5 minutes of wall time on eight
-  cores with nothing else running, and its spec check 26.5 minutes. The run of commit 2a623a4
-  took 34 minutes while ``make crossings`` and the datasheet plots shared the machine. The spec
-  check spends most of its time in the twenty testmode mismatch runs on the extracted core
-  (about six CPU minutes each at slow_hot). ``powerup`` takes about 50 s of CPU a corner.
+  The clean-clone ``.ci/run`` of commit 7bd0567 took 37.4 minutes of wall time on eight cores
+  with nothing else running: 31.7 minutes of spec check, 5.3 minutes of fault checks and under a
+  minute for the build, pytest and the two block configurations, which run beside the whole-IP
+  run. It misses the 30-minute aim. Its runs, each on one core, add up to 229 minutes, of
+  which the 24 testmode runs take 170 (about 7 minutes each), headroom and function 42 and the
+  model 7 (about 100 s a corner). The model fault reruns the model bench at every corner, two at a time, which sets the
+  fault check's length. With KLU on testmode the spec check took 26.4 minutes (commit dbba8aa),
+  but two mismatch samples failed their operating point with it (see above). Cutting the time
+  further needs a shorter testmode transient, which moves the calibration and was not tried in
+  this revision.

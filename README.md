@@ -17,15 +17,16 @@ IREF -> lna_bias (core header, PTAT replicas, cascode bases) -> lna_detector
 ## Results
 
 Least and greatest over the four locked corners (typical; slow process at 2.25 V and -20 C or
-85 C; fast process at 2.75 V and 85 C), from the `signoff run` of commit 2a623a4 in a clean clone;
-the run of commit fa55420, whose circuit is the same, gave the same figures.
-The amplifier core (lna_input_stage and lna_output_stage) is drawn, and every bench simulates its
-extraction. The bias network, detector, multiplexer, level shifters and logic are simulated from
-their schematics, so rows that depend on them are marked schematic.
+85 C; fast process at 2.75 V and 85 C), from the `signoff run` in the clean-clone `.ci/run` of
+commit 7bd0567. The amplifier core (lna_input_stage and lna_output_stage) is drawn, and every
+bench simulates its extraction. The bias network, detector, multiplexer, level shifters and logic
+are simulated from their schematics, so rows that depend on them are marked schematic. Rows
+marked model come from the Python model (`lna/model`, bench `model`), which cascades block
+simulations of the same corner.
 
-| Figure | Limit | Result | Source | Run |
+| Figure | Limit | Result | Source | Bench |
 |---|---|---|---|---|
-| S21, least from 3.1 to 10.6 GHz | at least 13 dB | 13.66 dB (slow_hot) to 14.83 dB | extracted | sparam |
+| S21, least from 3.1 to 10.6 GHz | at least 13 dB | 13.66 dB (slow_hot) to 14.82 dB | extracted | sparam |
 | Same, ten mismatch samples at slow_hot (project row) | at least 13 dB | 13.36 dB worst | extracted | sparam |
 | Noise figure, greatest in band | at most 5 dB | 3.28 to 4.36 dB (slow_hot) | extracted | noise |
 | S11, greatest in band | at most -7 dB | -8.20 to -7.70 dB (slow_hot) | extracted | sparam |
@@ -33,7 +34,10 @@ their schematics, so rows that depend on them are marked schematic.
 | Rollett K, least from 0.1 to 20 GHz | above 1 | 3.53 (slow_cold) to 3.66 | extracted | sparam |
 | Magnitude of delta, greatest from 0.1 to 20 GHz | below 1 | 0.93 to 0.96 (fast_hot) | extracted | sparam |
 | Phase margin, input and output loops | at least 45 deg | 124.6 deg (input, fast_hot) and up | extracted | stability |
-| Transient gain, least of 3.1, 6 and 10.6 GHz tones at -40 dBm | at least 13 dB | 13.62 dB (slow_hot) to 14.77 dB | extracted core, logic as kit transistors | function |
+| IIP3 at 6 GHz | at least -10 dBm | -11.71 dBm (slow_cold) to -9.26 dBm (fast_hot), open | model | model |
+| Model NF at 6 GHz against the extracted transistors | within 0.5 dB | 0.0019 dB worst | model | model |
+| S21 of the model's cascade, least in band (project row) | at least 13 dB | 13.66 dB (slow_hot) to 14.83 dB | model | model |
+| Transient gain, least of 3.1, 6 and 10.6 GHz tones at -40 dBm | at least 13 dB | 13.61 dB (slow_hot) to 14.77 dB | extracted core, logic as kit transistors | function |
 | Largest VCE of any npn13G2 at 2.75 V, modes 00, 01, 10 | at most 1.5 V | 1.29 to 1.40 V (fast_hot) | extracted core, schematic bias | headroom |
 | Largest VCE at 2.75 V with IREF off, and with the pin open | at most 1.5 V | 0.69 V and 0.38 V worst | extracted core, schematic bias | headroom |
 | Largest VCE at power-up, 2.75 V (project row) | at most 1.5 V | 1.22 to 1.32 V (fast_hot) | extracted core, schematic bias | powerup |
@@ -41,9 +45,17 @@ their schematics, so rows that depend on them are marked schematic.
 | Same, ten mismatch samples at tt | within 1.0 dB | 0.35 dB worst | schematic test path | testmode |
 | Same, ten mismatch samples at slow_hot (project row) | within 1.0 dB | 0.45 dB worst | schematic test path | testmode |
 | Supply power at tt, detector on | at most 26 mW | 24.75 mW | schematic bias | testmode |
+| Logic bench failures and unknown outputs after reset | none | none | gate netlist (Icarus) | logic_sim |
+| Route violations, setup and hold slack over slow and fast, 5 % derate | none, at least 0 ns | 0, 15.01 ns, 0.176 ns | routed netlist (stock flow) | logic_flow |
 | S11 of the input stage alone (block configuration) | at most -7 dB | -7.71 dB worst (slow_hot) | extracted | input_stage, SIGNOFF PASS |
 | S22 of the output stage alone (block configuration) | at most -8 dB | -9.18 dB worst (slow_cold) | extracted | output_stage, SIGNOFF PASS |
-| IIP3 at 6 GHz | at least -10 dBm | -11.11 dBm at tt, -12.72 dBm at slow_cold, open | extracted core | make iip3 (outside CI) |
+| IIP3 at 6 GHz, two tones at 5.9 and 6.1 GHz | at least -10 dBm | -11.11 dBm at tt, -12.72 dBm at slow_cold | extracted core | make iip3 (outside CI, commit 0968cc7) |
+
+The IIP3 row misses at tt, slow_cold and slow_hot and stands in `signoff/pending` with three
+attempts in `doc/attempts/`. Four planted faults run in CI: RF1 at half its width (S11), RE3 at
+twice its length (the model's S21), the via stacks between E1 and RE1 left out of the input
+stage's layout (LVS of its block configuration) and a break-before-make in the logic that keeps
+the old switch closed (logic bench).
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst), the failures met on the way are in
 [doc/design_notes.rst](doc/design_notes.rst) and the review of the plan in
@@ -61,9 +73,11 @@ The two core stages are drawn by KLayout scripts (`layout/lna_input_stage.py` an
 needs only `make netlist layout`. `make layout-png` redraws their images in `doc/img`. Every bench of
 signoff/uwb_lna.toml simulates the extracted core.
 
-`make iip3 CORNER=...` (a two-tone transient of the whole IP), `make crossings` (the corners that no
-locked corner covers) and `make calibrate` (the test-pin law's constants, written to
-`lna/testpin_cal.json`) are kept out of CI.
+`make iip3 CORNER=...` (a two-tone transient of the whole IP), `make iip3-sweep CORNER=...` (the
+model's IIP3 from 3.1 to 10.6 GHz), `make crossings` (the corners that no locked corner covers) and
+`make calibrate` (the test-pin law's constants, written to `lna/testpin_cal.json`) are kept out of
+CI. `python3 scripts/datasheet_table.py --run "..."` and `python3 scripts/datasheet_plots.py` make
+the datasheet's corner tables and curves from the folders of a whole `signoff run`.
 
 The test controller also goes through the stock OpenROAD flow scripts in `$FLOW_HOME` (bench
 logic_flow, configuration in `flow/logic_flow.mk`). `make logic-flow` runs the same script into
@@ -78,3 +92,7 @@ PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. Open item
 
 The `lna` package holds the testbench measurements that signoff runs as each bench's post step
 (`python3 -m lna.post BENCH`). Its readers refuse a missing, truncated or garbled ngspice file.
+`lna/model` is the Python model (numpy, scipy and scikit-rf): block S-parameters and noise
+parameters from ngspice, their noisy cascade, a polynomial nonlinearity of each stage and the
+single-loop shunt-feedback design equations. It runs as the command bench `model`
+(`python3 -m lna.model`).
