@@ -466,7 +466,8 @@ CPU time
   The clean-clone ``.ci/run`` of commit 7bd0567 took 37.4 minutes of wall time on eight cores
   with nothing else running: 31.7 minutes of spec check, 5.3 minutes of fault checks and under a
   minute for the build, pytest and the two block configurations, which run beside the whole-IP
-  run. It misses the 30-minute aim. Its runs, each on one core, add up to 229 minutes, of
+  run. The run of commit c7774ee, which changes only documents, took 36.6 minutes and gave the
+  same figures. Both miss the 30-minute aim. Its runs, each on one core, add up to 229 minutes, of
   which the 24 testmode runs take 170 (about 7 minutes each), headroom and function 42 and the
   model 7 (about 100 s a corner). The model fault reruns the model bench at every corner, two at a time, which sets the
   fault check's length. With KLU on testmode the spec check took 26.4 minutes (commit dbba8aa),

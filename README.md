@@ -18,7 +18,7 @@ IREF -> lna_bias (core header, PTAT replicas, cascode bases) -> lna_detector
 
 Least and greatest over the four locked corners (typical; slow process at 2.25 V and -20 C or
 85 C; fast process at 2.75 V and 85 C), from the `signoff run` in the clean-clone `.ci/run` of
-commit 7bd0567. The amplifier core (lna_input_stage and lna_output_stage) is drawn, and every
+commit 7bd0567, repeated with the same figures on commit c7774ee. The amplifier core (lna_input_stage and lna_output_stage) is drawn, and every
 bench simulates its extraction. The bias network, detector, multiplexer, level shifters and logic
 are simulated from their schematics, so rows that depend on them are marked schematic. Rows
 marked model come from the Python model (`lna/model`, bench `model`), which cascades block
