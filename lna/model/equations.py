@@ -44,9 +44,8 @@ noise_emf() carries.
 
 import numpy as np
 
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
-T0 = 290.0
+from lna.noise import BOLTZMANN, T0
+from lna.testpin import CHARGE
 
 
 def parallel(*impedances):

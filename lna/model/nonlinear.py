@@ -198,6 +198,12 @@ def iip3_figures(directory, header, netlist, frequency=FREQUENCY):
         if not (SCHEMATICS / f"{cell}.spice").is_file():
             raise DataError(f"build/xschem/{cell}.spice is missing (make netlist)")
 
+    # a file left by an earlier run must not stand in for one that this run failed to write
+    for stem, levels in (("input_stage_tone", INPUT_LEVELS), ("output_stage_tone", OUTPUT_LEVELS)):
+        for index in range(len(levels)):
+            (directory / f"{stem}{index}.dat").unlink(missing_ok=True)
+    (directory / "input_stage_ac.dat").unlink(missing_ok=True)
+
     # input stage, in the whole core
     text = render("input_stage_tone.sp", header, netlist,
                   tone_commands("input_stage_tone", INPUT_LEVELS, frequency), frequency)
