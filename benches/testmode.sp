@@ -1,13 +1,18 @@
 * Test-pin readings under a -30 dBm 6 GHz tone: mode 01 (detector), then mode 10 (current sense)
 .include $ROOT/netlist/uwb_lna.spice
 .include $ROOT/benches/supplies.inc
-.include $ROOT/benches/clock.inc
 
-* mode 01 through reset, mode 10 from 120 ns; MODE moves on falling CLK edges
-* SEL_DET closes at 90 ns and opens at 150 ns, SEL_ISENSE closes at 190 ns
-vmode0 mode0_src 0 pwl(0 {vdd_dig} 120n {vdd_dig} 120.2n 0)
+* 50 MHz clock, rising edges from 10 ns; reset released at 5 ns, before the first edge
+vclk clk_src 0 pulse(0 {vdd_dig} 10n 0.2n 0.2n 9.8n 20n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 5n 0 5.2n {vdd_dig})
+rrst rst_src rst_n 50
+
+* mode 01 through reset, mode 10 from the falling edge at 80 ns
+* EN_DET rises at 30 ns, SEL_DET closes at 70 ns and opens at 110 ns, SEL_ISENSE closes at 150 ns
+vmode0 mode0_src 0 pwl(0 {vdd_dig} 80n {vdd_dig} 80.2n 0)
 rmode0 mode0_src mode0 50
-vmode1 mode1_src 0 pwl(0 0 120n 0 120.2n {vdd_dig})
+vmode1 mode1_src 0 pwl(0 0 80n 0 80.2n {vdd_dig})
 rmode1 mode1_src mode1 50
 
 * 6 GHz tone behind 50 ohm, 20 mV EMF (-30 dBm available)
@@ -19,6 +24,10 @@ cpad2 p2 0 50f
 
 xdut p1 p2 vcc vdd 0 iref test clk rst_n mode0 mode1 uwb_lna
 
+* KLU takes a fifth off the CPU time. Its operating point needs gmin at 100 pS, since one
+* slow_hot mismatch sample stopped on a singular matrix at the default 1 pS.
+.option klu gmin=1e-10
+
 .control
 set wr_vecnames
 set wr_singlescale
@@ -29,7 +38,7 @@ ac lin 1 6G 6G
 wrdata testmode_ac.dat v(p2) v(src1)
 
 save v(test) i(vcc) i(vdd)
-tran 5p 230n 0 10p
+tran 5p 190n 0 10p
 wrdata testmode.dat v(test) i(vcc) i(vdd)
 .endc
 .end

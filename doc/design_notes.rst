@@ -438,9 +438,17 @@ KLU stopped mismatch samples at their operating point
   warnings on an hv PMOS source node in the bias network and on the detector output (clean-clone
   ``.ci/run`` of commit dbba8aa). A 1 Tohm shunt on every node mended that sample, but sample 4
   then failed the same way (``signoff sim`` of testmode, all corners and samples, commit
-  242609b with the shunt), while the default solver converged on both. testmode is back on the
-  default solver. function, headroom and powerup keep KLU, which passed at every corner in that
-  CI run.
+  242609b with the shunt), while the default solver converged on both. testmode went back to the
+  default solver for a revision. function, headroom and powerup kept KLU, which passed at every
+  corner in that CI run.
+
+  The failures start in the first Newton step from 0 V, where the npn13G2 self-heating limiter
+  returns NaN (see above). The default solver recovers through gmin stepping, and KLU carries the
+  NaN on. We ran the operating points of the 24 testmode decks of the clean-clone ``.ci/run`` of
+  commit 7bd0567 with KLU. KLU alone failed sample 10, a nodeset on VCCA failed samples 2 and 3,
+  and gmin at 10 pS failed sample 4. gmin at 100 pS passed all 24, so testmode runs on KLU with
+  it. It raises Q1's current by 0.15 % and S21 at 6 GHz by 0.005 dB at tt against the default
+  gmin, and the test-pin law was calibrated on the new deck.
 
 The RE3 fault stalled the model's tone runs
   With RE3 planted at twice its length, the input stage's 2.5 ns tone run at fast_hot took
@@ -449,6 +457,24 @@ The RE3 fault stalled the model's tone runs
   number of time points, so Newton was stalling at each step. A 1 Tohm shunt on every node
   (``.option rshunt=1e12``) brought the same deck to 25 s and leaves the model's figures at tt
   unchanged to the printed digit, so both tone decks carry it.
+
+The testmode run set the CI time
+  The 24 testmode runs took 170 of the 229 one-core minutes of the spec check (clean-clone
+  ``.ci/run`` of commit 7bd0567), and a profile of its first 30 ns put two thirds of each time
+  step in the logic's 25 cells. The step is held at 10 ps by the 6 GHz tone, so only a shorter run
+  or a cheaper step could help. Reset is now released before the first CLK edge, MODE moves to
+  10 at 80 ns, and the readings sit 28 to 38 ns after SEL_DET closes and 30 to 40 ns after
+  SEL_ISENSE closes, so the run ends at 190 ns instead of 230 ns. With KLU (see above) the tt
+  run took 189 s against 408 s (``signoff sim`` of testmode at tt alone, against the same run in
+  the CI run of 7bd0567, which shared the cores).
+
+The model fault waited on one corner
+  With RE3 planted, every operating point of the block deck took about 8 s at slow_hot instead
+  of 2 s, and the model bench took 169 s there (``signoff sim`` of model at slow_hot on the
+  patched copy). The fault check reruns the model at every corner, two at a time, so it took
+  5.3 minutes. The S-parameter runs with the input stage's noise, the output stage's and
+  detector's noise, and the tone runs now run as three ngspice runs side by side, which gives
+  75 s at slow_hot with the fault and 30 s at tt without it, with the same figures.
 
 Open in this revision
   The ``signoff run`` in the clean-clone ``.ci/run`` of commit 7bd0567 (extracted core) meets

@@ -11,8 +11,8 @@ from lna import testpin
 from lna.spice_data import DataError, read_wrdata
 
 # reading windows, each at the end of its mode
-DETECTOR_WINDOW_S = (135e-9, 145e-9)
-ISENSE_WINDOW_S = (220e-9, 230e-9)
+DETECTOR_WINDOW_S = (98e-9, 108e-9)
+ISENSE_WINDOW_S = (180e-9, 190e-9)
 
 
 def window_mean(time, values, window):

@@ -45,6 +45,7 @@ SOURCES = {
     "headroom": "schematic",
     "powerup": "schematic",
     "testmode": "schematic",
+    "test_mux": "schematic",
     "model": "model",
     "logic_sim": "gate netlist",
     "logic_flow": "routed netlist",

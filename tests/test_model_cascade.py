@@ -228,9 +228,10 @@ def test_the_bench_prints_nothing_outside_signoff(tmp_path):
 
 
 def test_every_deck_output_is_listed():
-    # the list is what a rerun clears, so it must name each wrdata file of both decks
+    # the list is what a rerun clears, so it must name each wrdata file of every deck
     written = set()
-    for deck in (blocks.block_deck("header.spice", "cells.spice"), blocks.ip_deck("header.spice", "cells.spice")):
+    decks = [*blocks.block_decks("header.spice", "cells.spice").values(), blocks.ip_deck("header.spice", "cells.spice")]
+    for deck in decks:
         written |= {line.split()[1] for line in deck.splitlines() if line.startswith("wrdata ")}
     assert written == set(blocks.outputs())
     assert len(written) == 4 + 2 + 2 * len(blocks.SOURCES) + 3

@@ -4,6 +4,7 @@ import json
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -43,7 +44,13 @@ def write_curves(path, network, directory):
 def measure(directory, header, netlist):
     start = time.process_time()
     (Path(directory) / CURVES).unlink(missing_ok=True)
-    blocks.run(directory, header, netlist)
+
+    # the tone runs need nothing from the block runs, so they go beside them
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        linear = pool.submit(blocks.run, directory, header, netlist)
+        nonlinear_runs = pool.submit(nonlinear.iip3_figures, directory, header, netlist)
+        linear.result()
+        tones = nonlinear_runs.result()
 
     parts = blocks.read_blocks(directory)
     network = blocks.model_network(parts)
@@ -60,9 +67,6 @@ def measure(directory, header, netlist):
     bias = blocks.bias_difference_percent(directory)
     log("collector currents, block fixture against the whole IP: "
         + ", ".join(f"{name} {value:+.4f} %" for name, value in bias.items()))
-    children = os.times()
-    log(f"CPU time {time.process_time() - start:.1f} s here and "
-        f"{children.children_user + children.children_system:.1f} s in ngspice")
 
     figures = dict(model)
     figures.update({
@@ -77,12 +81,12 @@ def measure(directory, header, netlist):
     })
 
     # polynomial nonlinearity from the block transients
-    tones = nonlinear.iip3_figures(directory, header, netlist)
     if set(tones) & set(figures):
         raise DataError(f"figures printed twice: {', '.join(sorted(set(tones) & set(figures)))}")
     figures.update(tones)
     children = os.times()
-    log(f"CPU time with the tone runs {children.children_user + children.children_system:.1f} s in ngspice")
+    log(f"CPU time {time.process_time() - start:.1f} s here and "
+        f"{children.children_user + children.children_system:.1f} s in ngspice")
     return figures
 
 

@@ -1,6 +1,7 @@
 """Block runs of the model: the IP split at MID and RFOUT, and the whole IP beside it."""
 
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -133,8 +134,12 @@ def _probe(*vectors):
     return " ".join(f"v({vector})" for vector in vectors)
 
 
-def block_deck(header, netlist):
-    """Deck of the split IP with a 50 ohm port on each block side."""
+def block_decks(header, netlist):
+    """Decks of the split IP with a 50 ohm port on each block side, keyed by run name.
+
+    The S-parameter runs and the input stage's noise go in one deck, and the output stage's and
+    the idle detector's noise in another, so that the two can run side by side.
+    """
     fixture = [
         "* the IP cut at MID and RFOUT; DC and bias as in the whole IP",
         split_top(TOP.read_text()),
@@ -154,26 +159,29 @@ def block_deck(header, netlist):
         *port_source("det_1", "det_1_p", 50, series=False),
         "",
     ]
+    start = [".control", "set wr_vecnames", "set wr_singlescale", ""]
 
     probes = _probe(*[f"{port}_p" for port in PORTS], *[f"{port}_src" for port in PORTS])
-    control = [".control", "set wr_vecnames", "set wr_singlescale", "",
-               "* S-parameter runs, the first also giving the bias"]
+    sparameters = start + ["* S-parameter runs, the first also giving the bias"]
     for ports in AC_RUNS:
-        control += [f"alter v{port} acmag=2" for port in ports]
-        control += [f"ac {SWEEP}", f"wrdata ac_{ports[0]}.dat {probes}"]
+        sparameters += [f"alter v{port} acmag=2" for port in ports]
+        sparameters += [f"ac {SWEEP}", f"wrdata ac_{ports[0]}.dat {probes}"]
         if ports == AC_RUNS[0]:
-            control += bias_probe("xdut", "bias_blocks.dat")
-        control += [f"alter v{port} acmag=0" for port in ports]
+            sparameters += bias_probe("xdut", "bias_blocks.dat")
+        sparameters += [f"alter v{port} acmag=0" for port in ports]
+    sparameters += ["", "* noise at each source, output into the block's own port 2",
+                    *noise_runs("input", *BLOCK_PORTS["input"]), ".endc", ".end"]
 
-    control += ["", "* noise at each source, output into the block's own port 2"]
-    for block, (first, second) in BLOCK_PORTS.items():
-        control += noise_runs(block, first, second)
+    noise = start + ["* noise at each source, output into the block's own port 2",
+                     *noise_runs("output", *BLOCK_PORTS["output"]),
+                     "", "* noise of the idle detector into its 50 ohm port",
+                     f"noise v(det_1_p) vdet_1 {SWEEP}", "setplot previous",
+                     "wrdata noise_detector.dat inoise_spectrum onoise_spectrum", ".endc", ".end"]
 
-    control += ["", "* noise of the idle detector into its 50 ohm port",
-                f"noise v(det_1_p) vdet_1 {SWEEP}", "setplot previous",
-                "wrdata noise_detector.dat inoise_spectrum onoise_spectrum", ".endc", ".end"]
     title = "* Model block runs: both stages and the idle detector, cut from the IP at MID and RFOUT"
-    return _preamble(title, header, netlist) + "\n".join(fixture + control) + "\n"
+    preamble = _preamble(title, header, netlist)
+    return {"blocks": preamble + "\n".join(fixture + sparameters) + "\n",
+            "blocks_noise": preamble + "\n".join(fixture + noise) + "\n"}
 
 
 def ip_deck(header, netlist):
@@ -206,19 +214,28 @@ def ip_deck(header, netlist):
 
 
 def outputs():
-    """Every file that the two decks write."""
+    """Every file that the three decks write."""
     names = [f"ac_{ports[0]}.dat" for ports in AC_RUNS] + ["bias_blocks.dat", "noise_detector.dat"]
     names += [f"noise_{block}_{index}.dat" for block in BLOCK_PORTS for index in range(len(SOURCES))]
     return names + ["bias_ip.dat", "ip_port1.dat", "ip_noise.dat"]
 
 
 def run(directory, header, netlist):
-    """Run the block and whole-IP decks in `directory`, one after the other."""
+    """Run the block decks and the whole-IP deck in `directory`, two ngspice runs at a time."""
     # a file left by an earlier run must not stand in for one that this run failed to write
     for name in outputs():
         (Path(directory) / name).unlink(missing_ok=True)
-    run_deck(block_deck(header, netlist), directory, "blocks")
-    run_deck(ip_deck(header, netlist), directory, "ip")
+    decks = block_decks(header, netlist)
+    ip = ip_deck(header, netlist)
+
+    def sparameters_then_ip():
+        run_deck(decks["blocks"], directory, "blocks")
+        run_deck(ip, directory, "ip")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(sparameters_then_ip), pool.submit(run_deck, decks["blocks_noise"], directory, "blocks_noise")]
+        for future in runs:
+            future.result()
 
 
 # readers
