@@ -8,11 +8,11 @@ rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 5n 0 5.2n {vdd_dig})
 rrst rst_src rst_n 50
 
-* mode 01 through reset, mode 10 from the falling edge at 80 ns
-* EN_DET rises at 30 ns, SEL_DET closes at 70 ns and opens at 110 ns, SEL_ISENSE closes at 150 ns
-vmode0 mode0_src 0 pwl(0 {vdd_dig} 80n {vdd_dig} 80.2n 0)
+* mode 01 through reset, mode 10 from the falling edge at 100 ns
+* EN_DET rises at 30 ns, SEL_DET closes at 70 ns and opens at 130 ns, SEL_ISENSE closes at 170 ns
+vmode0 mode0_src 0 pwl(0 {vdd_dig} 100n {vdd_dig} 100.2n 0)
 rmode0 mode0_src mode0 50
-vmode1 mode1_src 0 pwl(0 0 80n 0 80.2n {vdd_dig})
+vmode1 mode1_src 0 pwl(0 0 100n 0 100.2n {vdd_dig})
 rmode1 mode1_src mode1 50
 
 * 6 GHz tone behind 50 ohm, 20 mV EMF (-30 dBm available)
@@ -38,7 +38,7 @@ ac lin 1 6G 6G
 wrdata testmode_ac.dat v(p2) v(src1)
 
 save v(test) i(vcc) i(vdd)
-tran 5p 190n 0 10p
+tran 5p 210n 0 10p
 wrdata testmode.dat v(test) i(vcc) i(vdd)
 .endc
 .end

@@ -235,8 +235,8 @@ reads a voltage proportional to Q1's current. The gain follows from the two read
 MODE is registered on CLK. When the selected source changes, both switches stay open for two
 cycles before the new one closes, so the detector and the current sense are never joined. With
 MODE at 01 before reset is released, EN_DET rises on the second CLK edge and SEL_DET closes
-two edges later. The testmode bench reads the detector from 28 to 38 ns after SEL_DET closes,
-which is 68 ns after EN_DET rose, and the current sense from 100 to 110 ns after MODE moves to
+two edges later. The testmode bench reads the detector from 45 to 55 ns after SEL_DET closes,
+which is 85 ns after EN_DET rose, and the current sense from 100 to 110 ns after MODE moves to
 10. The detector wakes within 60 ns of its enable at every corner (``detector`` bench,
 schematic).
 

@@ -462,19 +462,27 @@ The testmode run set the CI time
   The 24 testmode runs took 170 of the 229 one-core minutes of the spec check (clean-clone
   ``.ci/run`` of commit 7bd0567), and a profile of its first 30 ns put two thirds of each time
   step in the logic's 25 cells. The step is held at 10 ps by the 6 GHz tone, so only a shorter run
-  or a cheaper step could help. Reset is now released before the first CLK edge, MODE moves to
-  10 at 80 ns, and the readings sit 28 to 38 ns after SEL_DET closes and 30 to 40 ns after
-  SEL_ISENSE closes, so the run ends at 190 ns instead of 230 ns. With KLU (see above) the tt
-  run took 189 s against 408 s (``signoff sim`` of testmode at tt alone, against the same run in
-  the CI run of 7bd0567, which shared the cores).
+  or a cheaper step could help. Reset is now released before the first CLK edge instead of at
+  25 ns, which brings every event 20 ns earlier, and the run ends at 210 ns instead of 230 ns.
+  With KLU as well (see above), the clean-clone ``.ci/run`` of commit ec29d31 took 24.5 minutes.
+
+Detector read before it had woken at slow_hot
+  Commit ec29d31 also moved MODE to 10 at 80 ns and read the detector 28 to 38 ns after SEL_DET
+  closed, 68 ns after its enable, so the run ended at 190 ns. At slow_hot the detector was still
+  falling then, and it read 8.737 mV where it settles at 8.703 mV, which moved every slow_hot
+  prediction about 0.025 dB up and the law's rms error over the ten slow_hot samples from 0.25 to
+  0.27 dB (the ``.ci/run`` of ec29d31). The reading is back at 85 to 95 ns after the enable,
+  where the same deck reads 8.705 mV (testmode deck of that run at slow_hot, 210 ns).
 
 The model fault waited on one corner
   With RE3 planted, every operating point of the block deck took about 8 s at slow_hot instead
   of 2 s, and the model bench took 169 s there (``signoff sim`` of model at slow_hot on the
   patched copy). The fault check reruns the model at every corner, two at a time, so it took
-  5.3 minutes. The S-parameter runs with the input stage's noise, the output stage's and
-  detector's noise, and the tone runs now run as three ngspice runs side by side, which gives
-  75 s at slow_hot with the fault and 30 s at tt without it, with the same figures.
+  5.3 minutes. The block deck is now split in two, one with the S-parameter runs and the input
+  stage's noise and one with the output stage's and the detector's noise, and the two run side
+  by side with the tone runs (the whole-IP deck follows the first). The model bench then takes
+  75 s at slow_hot with the fault and 30 s at tt without it, and its figures at tt are the same
+  to the printed digit.
 
 Open in this revision
   The ``signoff run`` in the clean-clone ``.ci/run`` of commit 7bd0567 (extracted core) meets

@@ -11,8 +11,8 @@ from lna import testpin
 from lna.spice_data import DataError, read_wrdata
 
 # reading windows, each at the end of its mode
-DETECTOR_WINDOW_S = (98e-9, 108e-9)
-ISENSE_WINDOW_S = (180e-9, 190e-9)
+DETECTOR_WINDOW_S = (115e-9, 125e-9)
+ISENSE_WINDOW_S = (200e-9, 210e-9)
 
 
 def window_mean(time, values, window):

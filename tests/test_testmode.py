@@ -33,7 +33,7 @@ def write_ac(directory, s21_db, emf=1.0, phase=0.0, frequencies=(6e9,)):
                       [("v(p2)", output), ("v(src1)", source)])
 
 
-def write_run(directory, v_det, v_isense, stop=190e-9):
+def write_run(directory, v_det, v_isense, stop=210e-9):
     """v(test) at one level in each reading window and zero between them, supply currents alongside."""
     time = np.linspace(0.0, stop, round(stop / 0.1e-9) + 1)
     detector = (time >= DETECTOR_WINDOW_S[0] - 20e-9) & (time <= DETECTOR_WINDOW_S[1] + 2e-9)
@@ -92,7 +92,7 @@ def test_each_reading_comes_from_its_own_window(tmp_path):
     assert v_isense == pytest.approx(0.0137, rel=1e-7)
 
 
-@pytest.mark.parametrize("stop", [104e-9, 170e-9])
+@pytest.mark.parametrize("stop", [120e-9, 190e-9])
 def test_run_stopping_before_a_window_fails(tmp_path, stop):
     write_run(tmp_path, 0.0091, 0.0137, stop=stop)
     with pytest.raises(DataError, match="misses the window"):
