@@ -464,7 +464,8 @@ The testmode run set the CI time
   step in the logic's 25 cells. The step is held at 10 ps by the 6 GHz tone, so only a shorter run
   or a cheaper step could help. Reset is now released before the first CLK edge instead of at
   25 ns, which brings every event 20 ns earlier, and the run ends at 210 ns instead of 230 ns.
-  With KLU as well (see above), the clean-clone ``.ci/run`` of commit ec29d31 took 24.5 minutes.
+  With KLU as well (see above), the clean-clone ``.ci/run`` took 24.5 minutes on commit ec29d31
+  and 24.4 minutes on commit d35513b.
 
 Detector read before it had woken at slow_hot
   Commit ec29d31 also moved MODE to 10 at 80 ns and read the detector 28 to 38 ns after SEL_DET
@@ -472,7 +473,7 @@ Detector read before it had woken at slow_hot
   falling then, and it read 8.737 mV where it settles at 8.703 mV, which moved every slow_hot
   prediction about 0.025 dB up and the law's rms error over the ten slow_hot samples from 0.25 to
   0.27 dB (the ``.ci/run`` of ec29d31). The reading is back at 85 to 95 ns after the enable,
-  where the same deck reads 8.705 mV (testmode deck of that run at slow_hot, 210 ns).
+  where it is 8.705 mV and the rms error is 0.25 dB again (the ``.ci/run`` of d35513b).
 
 The model fault waited on one corner
   With RE3 planted, every operating point of the block deck took about 8 s at slow_hot instead
@@ -485,7 +486,7 @@ The model fault waited on one corner
   to the printed digit.
 
 Open in this revision
-  The ``signoff run`` in the clean-clone ``.ci/run`` of commit 7bd0567 (extracted core) meets
+  The ``signoff run`` in the clean-clone ``.ci/run`` of commit d35513b (extracted core) meets
   every locked row except iip3 at every corner, both block configurations end in SIGNOFF PASS,
   and all four planted faults are caught. IIP3 from the model is -10.52 dBm at tt, -10.25 dBm
   at slow_hot and -11.71 dBm at slow_cold, and -9.26 dBm (met) at fast_hot, with three attempts
@@ -493,18 +494,12 @@ Open in this revision
   test-pin law's tracking at slow_hot (0.25 dB rms against a 0.20 dB spread) stay open, each
   with three attempts under ``doc/attempts/``. The thinnest margins are S11 at slow_hot
   (-7.70 dB against -7 dB) and S21 at slow_hot (13.66 dB against 13 dB). The output stage alone
-  has 7.5 dB of NF from 50 ohm at tt, against the plan's 4.5 dB. The multiplexer's own block
-  bench still runs in no configuration.
+  has 7.5 dB of NF from 50 ohm at tt, against the plan's 4.5 dB. The multiplexer's block bench
+  now runs in CI with two settling rows, 92.5 ns worst against 100 ns at slow_cold.
 
 CPU time
-  The clean-clone ``.ci/run`` of commit 7bd0567 took 37.4 minutes of wall time on eight cores
-  with nothing else running: 31.7 minutes of spec check, 5.3 minutes of fault checks and under a
+  The clean-clone ``.ci/run`` of commit d35513b took 24.4 minutes of wall time on eight cores
+  with nothing else running: 21.9 minutes of spec check, 1.9 minutes of fault checks and under a
   minute for the build, pytest and the two block configurations, which run beside the whole-IP
-  run. The run of commit c7774ee, which changes only documents, took 36.6 minutes and gave the
-  same figures. Both miss the 30-minute aim. Its runs, each on one core, add up to 229 minutes, of
-  which the 24 testmode runs take 170 (about 7 minutes each), headroom and function 42 and the
-  model 7 (about 100 s a corner). The model fault reruns the model bench at every corner, two at a time, which sets the
-  fault check's length. With KLU on testmode the spec check took 26.4 minutes (commit dbba8aa),
-  but two mismatch samples failed their operating point with it (see above). Cutting the time
-  further needs a shorter testmode transient, which moves the calibration and was not tried in
-  this revision.
+  run. Before the testmode and model changes above, the run of commit 7bd0567 took 37.4 minutes,
+  with 31.7 minutes of spec check and 5.3 minutes of fault checks.

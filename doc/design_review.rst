@@ -86,8 +86,9 @@ item stands in ``signoff/pending``.
        run past the CI time.
      - moderate
      - About 100 ohm behind TEST from the detector and 200 ohm from the current sense, mode 01
-       set through reset so the detector wakes during the break-before-make, 230 ns in all.
-     - CPU time of ``function``, ``headroom`` and ``testmode`` at typical (in the design notes).
+       set through reset so the detector wakes during the break-before-make, and reset released
+       before the first CLK edge, 210 ns in all on the KLU solver.
+     - CPU time of ``testmode`` and of the whole CI run (in the design notes).
    * - R1
      - With VCC up and IREF absent, Q2's emitter falls to ground while its collector feed stays
        up, so it sees more than 1.5 V.

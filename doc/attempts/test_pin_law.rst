@@ -9,7 +9,10 @@ and this target is not a row of the specification.
 
 Every figure below comes from the ten fixed-seed samples at tt and at slow_hot of the testmode
 bench (extracted core, schematic detector, bias and multiplexer) in the clean-clone ``.ci/run``
-of commit 51bdf40, unless a line names another run.
+of commit 51bdf40, unless a line names another run. The testmode bench of commit d35513b is
+shorter and runs on another solver, and the law was calibrated again for it. Its clean-clone
+``.ci/run`` gives the same result to two digits: 0.25 dB rms against a 0.20 dB spread at
+slow_hot, and 0.18 dB against 0.20 dB at tt.
 
 Where the error comes from
 --------------------------

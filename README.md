@@ -18,7 +18,7 @@ IREF -> lna_bias (core header, PTAT replicas, cascode bases) -> lna_detector
 
 Least and greatest over the four locked corners (typical; slow process at 2.25 V and -20 C or
 85 C; fast process at 2.75 V and 85 C), from the `signoff run` in the clean-clone `.ci/run` of
-commit 7bd0567, repeated with the same figures on commit c7774ee. The amplifier core (lna_input_stage and lna_output_stage) is drawn, and every
+commit d35513b. The amplifier core (lna_input_stage and lna_output_stage) is drawn, and every
 bench simulates its extraction. The bias network, detector, multiplexer, level shifters and logic
 are simulated from their schematics, so rows that depend on them are marked schematic. Rows
 marked model come from the Python model (`lna/model`, bench `model`), which cascades block
@@ -44,7 +44,8 @@ simulations of the same corner.
 | Test-pin prediction of S21 at 6 GHz | within 1.0 dB | 0 (tt, calibration) to 0.41 dB (slow_cold) | schematic test path | testmode |
 | Same, ten mismatch samples at tt | within 1.0 dB | 0.35 dB worst | schematic test path | testmode |
 | Same, ten mismatch samples at slow_hot (project row) | within 1.0 dB | 0.45 dB worst | schematic test path | testmode |
-| Supply power at tt, detector on | at most 26 mW | 24.75 mW | schematic bias | testmode |
+| Supply power at tt, detector on | at most 26 mW | 24.76 mW | schematic bias | testmode |
+| TEST settling into the tester's 20 pF after each switch closes, 500 ohm source (project rows) | at most 100 ns | 92.5 ns worst (detector, slow_cold), 75.8 ns (current sense) | schematic | test_mux |
 | Logic bench failures and unknown outputs after reset | none | none | gate netlist (Icarus) | logic_sim |
 | Route violations, setup and hold slack over slow and fast, 5 % derate | none, at least 0 ns | 0, 15.01 ns, 0.176 ns | routed netlist (stock flow) | logic_flow |
 | S11 of the input stage alone (block configuration) | at most -7 dB | -7.71 dB worst (slow_hot) | extracted | input_stage, SIGNOFF PASS |
