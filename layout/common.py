@@ -125,12 +125,63 @@ class Block:
         self.top.shapes(self.layout.layer(METALS[metal], kind)).insert(box)
         return box
 
-    def via(self, x, y, bottom, top, columns=2, rows=2):
-        """A kit via stack centred on (x, y)."""
-        params = {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows}
+    def via(self, x, y, bottom, top, columns=2, rows=2, top_columns=1, top_rows=1):
+        """A kit via stack centred on (x, y), with its Via1 to Via4 and its TopVia1 arrays."""
+        params = {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows,
+                  "vt1_columns": top_columns, "vt1_rows": top_rows}
         cell = self.pcell("via_stack", params)
         self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1.0, 0, False, snap(x), snap(y))))
         return cell.dbbox().transformed(pya.DTrans(snap(x), snap(y)))
+
+    def via_fill(self, box, bottom, top):
+        """A via stack with as many cuts on each level as fit in box, centred in it."""
+        lower_top = "Metal5" if top == "TopMetal1" else top
+        columns = self.most_cuts(box.width(), lambda n: {"b_layer": bottom, "t_layer": lower_top, "vn_columns": n})
+        rows = self.most_cuts(box.height(), lambda n: {"b_layer": bottom, "t_layer": lower_top, "vn_rows": n},
+                              height=True)
+        top_columns = top_rows = 1
+        if top == "TopMetal1":
+            top_columns = self.most_cuts(box.width(), lambda n: {"b_layer": "Metal5", "t_layer": top,
+                                                                 "vt1_columns": n})
+            top_rows = self.most_cuts(box.height(), lambda n: {"b_layer": "Metal5", "t_layer": top, "vt1_rows": n},
+                                      height=True)
+        if bottom == lower_top:
+            columns = rows = 1
+
+        # the levels' enclosures differ, so the whole stack is checked and thinned until it fits
+        def outline():
+            return self.scratch.create_cell("via_stack", LIBRARY, {
+                "b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows,
+                "vt1_columns": top_columns, "vt1_rows": top_rows}).dbbox()
+
+        while outline().width() > box.width() + 1e-6 and max(columns, top_columns) > 1:
+            if columns > 1:
+                columns -= 1
+            if top_columns > 1 and outline().width() > box.width() + 1e-6:
+                top_columns -= 1
+        while outline().height() > box.height() + 1e-6 and max(rows, top_rows) > 1:
+            if rows > 1:
+                rows -= 1
+            if top_rows > 1 and outline().height() > box.height() + 1e-6:
+                top_rows -= 1
+        center = box.center()
+        return self.via(center.x, center.y, bottom, top, columns, rows, top_columns, top_rows)
+
+    def most_cuts(self, span, params, height=False):
+        """Largest cut count along one side whose via stack still fits in span (at least one)."""
+        # trial stacks go into a scratch layout, so none is left in the block as a stray top cell
+        if not hasattr(self, "scratch"):
+            self.scratch = pya.Layout()
+            self.scratch.technology_name = "sg13g2"
+            self.scratch.dbu = self.layout.dbu
+        count = 1
+        while count < 200:
+            cell = self.scratch.create_cell("via_stack", LIBRARY, params(count + 1))
+            size = cell.dbbox().height() if height else cell.dbbox().width()
+            if size > span + 1e-6:
+                break
+            count += 1
+        return count
 
     def vias(self, x1, x2, y, bottom, top, pitch=2.0):
         """Via stacks spread along x from x1 to x2."""
