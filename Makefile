@@ -16,7 +16,7 @@ DRAWN := lna_input_stage lna_output_stage
 GDS := $(DRAWN:%=build/gds/%.gds)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlist logic logic-flow layout extracted layout-png test pytest signoff iip3 iip3-sweep crossings calibrate clean
+.PHONY: all netlist logic logic-flow layout extracted layout-png test pytest signoff iip3 iip3-sweep crossings rc-high calibrate clean
 
 all: netlist logic layout
 	$(PYTHON) scripts/summary.py $(CONFIG)
@@ -99,6 +99,12 @@ crossings: netlist logic layout
 	signoff sim benches/outside_ci.toml headroom --corner fast_cold,fast_hot_low --out build/signoff/crossings_headroom
 	signoff sim benches/outside_ci.toml level_shifter --corner shifter_stress,fast_hot \
 	  --out build/signoff/crossings_shifter
+
+# the core's wires at the kit's high-resistance corner, S-parameters and noise at slow_hot and tt
+rc-high: netlist logic layout extracted
+	for cell in $(DRAWN); do \
+	  $(PYTHON) scripts/scale_wires.py build/extracted/$$cell.spice build/extracted_high/$$cell.spice || exit 1; done
+	signoff sim benches/rc_high.toml sparam noise --corner slow_hot,tt --out build/signoff/rc_high
 
 # test-pin law constants from the detector bench and one whole-IP testmode run, both at tt
 CALIBRATION_RUNS := build/signoff/uwb_lna_extra.sim.detector+testmode/spec
