@@ -125,33 +125,41 @@ foot_2, head_2 = re2.pins("Metal1")
 fbi_stack = pya.DBox(base_2.left, q2.box.top + 0.3, base_2.right, q2.box.top + 5.3)
 fbi = block.rect("Metal1", base_2.left, base_2.bottom, base_2.right, fbi_stack.top)
 block.via_fill(fbi_stack, "Metal1", "TopMetal1")
-cc12 = block.place("CC12", right=q2.box.left - 3.0, top=cf2.box.bottom - 2.0)
+cc12 = block.place("CC12", right=q2.box.left - 7.0, top=cf2.box.bottom - 2.0)
 block.rect("TopMetal1", plate(cc12).right - 2.0, fbi_stack.bottom, fbi_stack.right, fbi_stack.top)
 in_tab = block.rect("Metal5", cc12.box.left - 3.0, cc12.box.center().y - 2.0, cc12.box.left + 1.0,
                     cc12.box.center().y + 2.0)
 block.label("IN", "Metal5", in_tab.left + 1.0, in_tab.center().y)
 block.label("FBI", "Metal1", fbi.center().x, fbi_stack.top - 0.3, size=0.4)
 
-# RB2 beside the base stack, VB2 at its top
-rb2 = block.place("RB2", left=fbi_stack.right + 1.0, bottom=q2.box.top + GAP)
+# RB2 and RC2 in a column left of Q2, beside a VSS strip with its ties
+column_x = q2.box.left - 2.0
+rb2 = block.place("RB2", center_x=column_x, bottom=q2.box.top + GAP)
 fbi_end, vb2 = rb2.pins("Metal1")
-block.rect("Metal1", fbi_stack.right - 0.5, fbi_end.bottom, fbi_end.right, fbi_end.top)
+block.rect("Metal1", fbi_end.left, fbi_end.bottom, fbi.left + 0.5, fbi_end.top)
 block.label("VB2", "Metal1", vb2.center().x, vb2.center().y, size=0.2)
 
-# C2: Q2's collector down to a stack, CC2 below it
+# C2: Q2's collector down to a stack, CC2 below it, RC2 fed from the left
 c2_stack = pya.DBox(collector_2.left, q2.box.bottom - 5.5, collector_2.right, collector_2.bottom - 0.3)
 c2 = block.rect("Metal1", collector_2.left, c2_stack.bottom, collector_2.right, collector_2.top)
 block.via_fill(c2_stack, "Metal1", "TopMetal1")
 net_name("c2", "Metal1", c2.center().x, c2.bottom + 0.3)
-rc2 = block.place("RC2", right=c2.left - 1.0, top=c2.bottom + 3.0)
+rc2 = block.place("RC2", center_x=column_x, top=q2.box.bottom - GAP)
 vcca_2, c2_end = rc2.pins("Metal1")
 block.rect("Metal1", c2_end.left, c2_end.bottom, c2.left + 0.5, c2_end.top)
 
-# VSS: plane under RE3 and RE2, ties along it, CC2's bottom plate stacked onto it
+# VSS: plane under RE3 and RE2, CC2's bottom plate stacked onto it, ties beside every resistor
 vss_bottom = min(foot_2.bottom, foot_3.bottom) - 6.0
 block.rect("Metal1", re2.box.left, vss_bottom, re3.box.right + 6.0, foot_3.top)
 block.rect("Metal1", re2.box.left, vss_bottom, re2.box.right, foot_2.top)
-ties(re3.box.left, vss_bottom + 4.0, re3.box.right, foot_3.bottom - 1.0)
+strip = block.rect("Metal1", column_x - 2.6, vss_bottom, re2.box.left, vss_bottom + 2.0)
+ties(strip.left, strip.top + 0.4, strip.left + 1.2, rb2.box.top)
+block.rect("Metal1", strip.left, strip.bottom, strip.left + 1.2, rb2.box.top)
+ties(c2.right + 0.6, strip.top + 0.4, re2.box.left - 0.4, q2.box.bottom - GAP)
+block.rect("Metal1", c2.right + 0.6, strip.top, re2.box.left, q2.box.bottom - GAP)
+ties(re2.box.right + 0.4, vss_bottom + 4.0, re3.box.right, foot_3.bottom - 1.0)
+ties(re3.box.right + 0.4, re3.box.bottom, re3.box.right + 1.4, re3.box.top - 0.2)
+ties(re2.box.right + 0.4, re3.box.bottom, re3.box.left - 0.4, re3.box.top - 0.2)
 cc2 = block.place("CC2", left=c2.left - 2.0, top=vss_bottom - 2.0)
 block.rect("TopMetal1", c2_stack.left, plate(cc2).top - 2.0, c2_stack.right, c2_stack.top)
 vss_stack = pya.DBox(re2.box.right + 0.5, vss_bottom, re3.box.right, vss_bottom + 3.5)
@@ -175,7 +183,7 @@ vcca_pad = block.rect("Metal1", vcca_4.left, vcca_4.bottom, vcca_4.right, vcca_4
 block.label("VCCA", "Metal1", vcca_pad.center().x, vcca_pad.center().y)
 vcca_top = pya.DBox(vcca_pad.left, vcca_pad.bottom, vcca_pad.right, vcca_pad.top)
 block.via_fill(vcca_top, "Metal1", "Metal4")
-vcca_low_pad = block.rect("Metal1", vcca_2.left - 0.6, vcca_2.bottom - 2.0, vcca_2.right, vcca_2.top)
+vcca_low_pad = block.rect("Metal1", column_x - 1.0, vcca_2.bottom - 2.4, column_x + 1.0, vcca_2.top)
 block.via_fill(vcca_low_pad, "Metal1", "Metal4")
 route_x = cc12.box.right + 0.8
 route_y = fbi_stack.top + 1.0
