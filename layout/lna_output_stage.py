@@ -162,7 +162,7 @@ ties(re3.box.right + 0.4, re3.box.bottom, re3.box.right + 1.4, re3.box.top - 0.2
 ties(re2.box.right + 0.4, re3.box.bottom, re3.box.left - 0.4, re3.box.top - 0.2)
 cc2 = block.place("CC2", left=c2.left - 2.0, top=vss_bottom - 2.0)
 block.rect("TopMetal1", c2_stack.left, plate(cc2).top - 2.0, c2_stack.right, c2_stack.top)
-vss_stack = pya.DBox(re2.box.right + 0.5, vss_bottom, re3.box.right, vss_bottom + 3.5)
+vss_stack = pya.DBox(re2.box.right + 0.5, vss_bottom, re3.box.right, foot_3.bottom - 0.3)
 block.via_fill(vss_stack, "Metal1", "Metal5")
 block.rect("Metal5", vss_stack.left, bottom_plate(cc2).top - 1.0, vss_stack.right, vss_stack.top)
 block.label("VSS", "Metal1", re3.box.right + 3.0, foot_3.top - 1.0)
