@@ -29,7 +29,11 @@ def bottom_plate(device):
 
 
 def net_name(net, metal, x, y):
-    """A bare text on the metal, which names an inner net for the RC extraction."""
+    """A bare text on the metal that names an inner net.
+
+    Magic extracts no wire resistance on an unlabelled net that joins npn13G2 terminals, so each
+    such net gets its schematic name here (no pin box, so it stays an inner net for LVS).
+    """
     text = pya.DText(net, pya.DTrans(snap(x), snap(y)))
     block.top.shapes(block.layout.layer(METALS[metal], 25)).insert(text)
 
@@ -72,7 +76,7 @@ net_name("e3", "Metal1", e3_pad.center().x, e3_pad.center().y)
 
 # C3: Q3's collector up to Q4's emitter on Metal2
 c3_pad = block.rect("Metal1", collector_3.left, collector_3.bottom, collector_3.right, vcas2_bar.bottom - 0.25)
-c3_sheet = block.rect("Metal2", collector_3.left, collector_3.bottom, collector_3.right, c3_pad.top)
+block.rect("Metal2", collector_3.left, collector_3.bottom, collector_3.right, c3_pad.top)
 block.rect("Metal2", emitter_4.left, c3_pad.top - 0.5, emitter_4.right, emitter_4.top)
 block.via_fill(c3_pad, "Metal1", "Metal2")
 
@@ -105,7 +109,7 @@ block.rect("Metal5", bottom_plate(cf2).right - 1.0, f2_stack.bottom, f2_stack.ri
 block.label("FBO", "TopMetal1", plate(cf2).center().x, plate(cf2).center().y, size=1.0)
 
 # Q2 on the left of Q3, mirrored so that its base faces up and its collector down
-re2_width = 2.4
+re2_width = block.pcell(*block.params("RE2")).dbbox().width()
 q2 = block.place("Q2", mirror=True, right=q3.box.left - re2_width - 2 * GAP, bottom=q3.box.bottom)
 # pins() keeps the PCell's own order, which the mirror turns upside down
 collector_2, base_2 = sorted(q2.pins("Metal1"), key=lambda box: box.bottom)
@@ -181,8 +185,7 @@ block.rect("Metal1", rf2.box.right + GAP, out.top + 0.3, rl2.box.left - GAP, top
 vcca_4 = rl2.pins("Metal1")[1]
 vcca_pad = block.rect("Metal1", vcca_4.left, vcca_4.bottom, vcca_4.right, vcca_4.top + 0.6)
 block.label("VCCA", "Metal1", vcca_pad.center().x, vcca_pad.center().y)
-vcca_top = pya.DBox(vcca_pad.left, vcca_pad.bottom, vcca_pad.right, vcca_pad.top)
-block.via_fill(vcca_top, "Metal1", "Metal4")
+block.via_fill(vcca_pad, "Metal1", "Metal4")
 vcca_low_pad = block.rect("Metal1", column_x - 1.0, vcca_2.bottom - 2.4, column_x + 1.0, vcca_2.top)
 block.via_fill(vcca_low_pad, "Metal1", "Metal4")
 route_x = cc12.box.right + 0.8
