@@ -85,7 +85,7 @@ for emitter in (emitter_b, emitter_a):
 block.rect("Metal2", e1_left, emitter_a.bottom, e1_pad_left + 0.5, emitter_b.top)
 e1_pad = plate(("Metal1", "Metal2"), e1_pad_left, e1_contact.bottom, e1_contact.right, e1_contact.top)
 fill(e1_pad.left, e1_pad.bottom, e1_pad.right, e1_pad.top, "Metal1", "Metal2")
-e1_stack = fill(e1_pad.left, e1_pad.bottom, e1_pad.right, e1_pad.top, "Metal2", "TopMetal1")
+e1_stack = fill(e1_pad.left, e1_pad.bottom, foot.left - 0.4, e1_pad.top, "Metal2", "TopMetal1")
 text("E1", "Metal2", e1_left + 0.5, 0.0)
 
 # VSS trunk from RE1's foot to Metal5, with ties along RE1's foot and under its body
@@ -134,8 +134,8 @@ taps(rb1.box.right + CLEAR, bus.top - 0.5, rb1.box.right + CLEAR + 0.9, rb1_fbi.
 # CIN on the left, its top plate strapped straight onto the base plate
 cin = block.place("CIN", right=rb1_taps.left - 1.0, center_y=0.0)
 cin_plate = cin.box.enlarged(-1.11, -1.11)
-block.rect("TopMetal1", cin_plate.right - 2.0, fbi_strap.bottom, fbi_strap.right, fbi_strap.top)
-rfin_tab = block.rect("Metal5", cin.box.left - 3.0, -1.0, cin.box.left + 1.0, 1.0)
+block.rect("TopMetal1", cin_plate.right - 2.0, emitter_a.bottom, fbi_strap.right, emitter_b.top)
+rfin_tab = block.rect("Metal5", cin.box.left - 3.0, -5.0, cin.box.left + 1.0, 5.0)
 block.label("RFIN", "Metal5", rfin_tab.left + 0.8, 0.0)
 
 # OUT: Q1C's collector, RF1 and RC1 above it with ties between them
