@@ -16,7 +16,7 @@ DRAWN := lna_input_stage lna_output_stage
 GDS := $(DRAWN:%=build/gds/%.gds)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlist logic logic-flow layout extracted layout-png test pytest signoff iip3 iip3-sweep crossings rc-high calibrate clean
+.PHONY: all netlist logic logic-flow layout extracted layout-png test pytest signoff iip3 iip3-sweep crossings rc-high calibrate ground clean
 
 all: netlist logic layout
 	$(PYTHON) scripts/summary.py $(CONFIG)
@@ -115,6 +115,12 @@ calibrate: netlist logic layout
 	$(PYTHON) scripts/calibrate_testpin.py \
 	  --detector $(CALIBRATION_RUNS)/detector/tt/run.log \
 	  --testmode $(CALIBRATION_RUNS)/testmode/tt/testmode_readings.json
+
+# S-parameters with the same inductance in the IP's VSS and VCC, at each value and both corners
+GROUND_INDUCTANCE := 20p,50p,100p,200p
+ground: netlist logic layout
+	signoff sim benches/outside_ci.toml ground --corner tt,fast_hot --at lgnd=$(GROUND_INDUCTANCE) \
+	  -j $(SIM_JOBS) --out build/signoff/ground
 
 clean:
 	rm -rf build

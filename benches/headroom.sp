@@ -93,6 +93,9 @@ let vce_xdet_xqdet1 = v(xdut.xip.xdet.col_det) - v(xdut.xip.xdet.emit_det)
 let vce_xdet_xqref1 = v(xdut.xip.xdet.mirror) - v(xdut.xip.xdet.emit_ref)
 wrdata headroom.dat vce_xbias_xqa vce_xbias_xqb vce_xbias_xqr1 vce_xbias_xqdr1 vce_xbias_xqdr3 vce_xbias_xqh1 vce_xbias_xqd1 vce_xbias_xqd2 vce_xbias_xqr3 vce_xbias_xqr2 vce_xbias_xqdet vce_xin_xq1a vce_xin_xq1c vce_xout_xq2 vce_xout_xq3 vce_xout_xq4 vce_xdet_xqdet1 vce_xdet_xqref1
 
+* Q3's base and collector, for its forward bias under the tone
+wrdata headroom_q3.dat v(xdut.xip.xout.b3) v(xdut.xip.xout.c3)
+
 * IREF off: the header must take the supply off every npn13G2
 alter iref dc=0
 tran 5p 1n 0 10p

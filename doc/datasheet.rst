@@ -95,6 +95,70 @@ Each RF port sees a 50 ohm termination and a 50 fF pad. The four locked corners 
 process, 2.5 V, 27 C), slow_cold and slow_hot (slow process with slow HBTs, resistors and
 capacitors, 2.25 V, -20 C or 85 C) and fast_hot (fast process and passives, 2.75 V, 85 C).
 
+Application condition: ground and supply inductance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The output stage's signal current returns through the same VSS that the input is referred to,
+so inductance between the IP's VSS and the ground of the RF ports feeds the output back to the
+input. **The inductance from the IP's VSS to the ports' ground, and the same in VCC, must stay at
+or below 70 pH each.** Up to that value the S21, S11, S22, K and delta rows hold at tt and
+fast_hot; at 80 pH K falls to 0.78 at fast_hot. The phase-margin rows were not run with the
+inductors. A single bond wire is near 1 nH, so VSS needs
+many parallel bonds, a flip-chip bump or a ground shared on chip with the ports' return.
+
+``make ground`` (outside CI, RC extraction of the core, the IP's own decoupling only) puts an
+inductor in VSS and one in VCC and runs 20, 50, 100 and 200 pH; the same bench ran at 0 (1 fH),
+60, 70 and 80 pH with ``signoff sim benches/outside_ci.toml ground --at lgnd=...``. Least K,
+greatest S11 and S22 and greatest magnitude of delta, each the worse of tt and fast_hot:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Inductance
+     - K, least
+     - S11, greatest
+     - S22, greatest
+     - Delta, greatest
+   * - 0
+     - 3.63
+     - -8.12 dB
+     - -9.60 dB
+     - 0.958
+   * - 20 pH
+     - 3.08
+     - -7.16 dB
+     - -9.12 dB
+     - 0.958
+   * - 50 pH
+     - 2.27
+     - -8.25 dB
+     - -9.97 dB
+     - 0.958
+   * - 70 pH
+     - 1.07
+     - -7.65 dB
+     - -9.40 dB
+     - 0.958
+   * - 80 pH
+     - 0.78
+     - -7.19 dB
+     - -8.98 dB
+     - 0.958
+   * - 100 pH
+     - 0.42
+     - -6.28 dB
+     - -8.14 dB
+     - 0.958
+   * - 200 pH
+     - -0.23
+     - -1.41 dB
+     - -3.13 dB
+     - 2.04
+
+S21 stays at or above 13.78 dB at every value. The flatness stretch goal (1 dB) is missed from 20 pH
+(1.09 dB at tt).
+
 Modes
 -----
 
@@ -212,14 +276,19 @@ Layout
 
 .. figure:: img/lna_input_stage.png
 
-   lna_input_stage, 156 by 85 um: CIN on the left, Q1A and Q1B mirrored about the input line with
-   Q1C above them, RF1 and CF1 beside the cascode, RE1 and RISO on the right and CE1 beyond the
-   substrate ties. Area 13,287 um2.
+   lna_input_stage, 151.7 by 77.6 um: CIN on the left, strapped on TopMetal1 straight onto the
+   base plate between Q1A and Q1B, which are mirrored about it with Q1C above them; RF1, RC1 and
+   CF1 above the cascode; RE1, RISO and the VSS trunk on the right and CE1 beyond the trunk.
+   Area 11,766 um2.
 
 .. figure:: img/lna_output_stage.png
 
-   lna_output_stage, 113 by 92 um, with Q3 and Q4 together and the feedback pair RF2 and CF2
-   beside them. Area 10,468 um2.
+   lna_output_stage, 130.6 by 88.9 um: RE3 under Q3, Q4 on Q3 and Q2 mirrored beside them, the
+   feedback pair RF2 and CF2 and the VSS plane and spine that every tie, resistor foot and bottom
+   plate reaches. Area 11,609 um2.
+
+Both stages join every RF, base, emitter, bypass and coupling connection through via arrays that
+fill their overlap (``Block.via_fill`` in ``layout/common.py``).
 
 Each stage passes the kit's DRC and matches its schematic in LVS (``signoff run`` of
 ``signoff/lna_input_stage.toml`` and ``signoff/lna_output_stage.toml``, SIGNOFF PASS). The images

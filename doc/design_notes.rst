@@ -485,6 +485,80 @@ The model fault waited on one corner
   75 s at slow_hot with the fault and 30 s at tt without it, and its figures at tt are the same
   to the printed digit.
 
+Via stacks hid 11 ohm in each RF connection
+  The core as drawn at commit 59c5f45 joined every RF connection through a kit via stack at its
+  defaults, 2 x 2 cuts on Via1 to Via4 and one TopVia1 cut, about 11 ohm at the kit's typical
+  9 ohm a cut, and the capacitance-only extraction saw none of it. Extracted with resistance
+  (``parasitics = "rc"``, commit 6754ef1), the same layout gave 10.51 dB of S21 and 5.37 dB of NF
+  at tt (``signoff sim`` of sparam and noise at tt), against 14.47 and 3.54 dB with capacitance
+  only. Both stages are drawn again around via arrays that fill each overlap
+  (``Block.via_fill``), TopVia1 arrays under the MIM straps, a base plate between Q1A's and Q1B's
+  base bars strapped straight to CIN, RE3 under Q3, and one metal VSS that every tie, resistor
+  foot and bottom plate reaches. On the RC extraction of the redrawn core S21 is 14.29 dB and NF
+  3.63 dB at tt, and 13.57 dB and 4.46 dB at slow_hot (``signoff sim`` of sparam and noise,
+  ``--samples 0``).
+
+Magic left unlabelled inner nets without resistance
+  Magic's resistance extraction gave no wire resistor on an unlabelled net that joins npn13G2
+  terminals, and said nothing: the net came back whole, with every terminal on one node. The
+  inner nets that the path rows need (E1, e3, c2, b3, f2, out) carry bare texts on metal with no
+  pin box, so they stay inner nets for LVS and Magic extracts them. C1 and C3, which join only
+  npn13G2 terminals, still come back whole, and no path row runs on them. ``lna.paths`` fails on a net that comes back whole with terminals
+  of several devices. Even labelled, each npn13G2 terminal lands on its label's node (signoff's
+  pex note says that it extracts no resistance in the wires to an npn13G2), so the labels sit on
+  the metal that joins the device pins. This stands in ``signoff/pending`` as a tool row.
+
+Resistor contacts set a floor under two paths
+  Measured to the resistor's terminal, Q3's emitter to RE3 read 0.259 ohm against 0.2 ohm and
+  CF2 to RF2 2.885 ohm against 1 ohm, and more vias could not move them: RE3's row of poly
+  contacts and RF2's few contacts at 2 um width carry most of it. The kit's rppd and rsil models
+  with postsim=1, as the extraction writes them, leave out 4.5 ohm um over the width at each end
+  for the extraction to carry, while the schematic's resistor (postsim=0) holds it. The path rows
+  therefore judge what the drawing adds beyond the resistor's own ends, and print the extracted
+  total beside it: 0.034 ohm (0.259 ohm total) from Q3's emitter to RE3, 0.635 ohm (2.885) from
+  CF2 to RF2, 0.136 ohm (0.586) from Q1's emitters to RE1 and 0.549 ohm (2.799) from CF1 to RF1
+  (``signoff run`` of each block configuration, RC extraction). ``lna.paths`` fails where an
+  extraction carries less than the kit's end resistance, so the subtraction cannot hide a
+  missing contact.
+
+Resistor bodies reach VSS only through the substrate
+  Each rppd and rsil has a bulk terminal, the substrate under its body, which the extraction
+  joins to VSS only through the substrate: 236 ohm at RC1 in the input stage and 348 ohm at RL2
+  in the output stage. The bulk carries only the body's capacitance to the substrate, and no
+  metal can reach it, so it is printed apart (``vss_bulk_max_ohm``) from the drawn VSS terminals.
+  Every resistor foot, bottom plate and substrate pin reaches the VSS pin on metal within
+  0.20 ohm in the input stage (CE1's bottom plate) and 0.41 ohm in the output stage (RE2's foot),
+  beyond the resistor ends (``signoff run`` of each block configuration).
+
+The kit's high-resistance vias take half the margin at slow_hot
+  signoff extracts with the kit's typical values (9 ohm a Via1 to Via4 cut, 2.2 ohm a TopVia1
+  cut) at every corner. ``make rc-high`` scales every extracted wire of the redrawn core by 20/9,
+  the ratio of the kit's high-resistance via to its typical one, which overstates the metals
+  (1.17 to 1.23 times in the kit). It gives 13.07 dB of S21, 4.55 dB of NF, -7.59 dB of S11 and
+  -8.79 dB of S22 at slow_hot, and 13.62 dB and 3.74 dB at tt, nominal. With the typical
+  extraction the cost of the wiring at slow_hot is 0.09 dB of S21 against the old layout's
+  capacitance-only figure, so no device was resized for it.
+
+LVS and DRC stopped the output stage's redraw five times
+  Q2, drawn mirrored beside Q3, gave its pin bars in the PCell's order, so the script took its
+  base for its collector; pins are now sorted by their placed height. CF2 overlapping CC12
+  shorted FBI to FBO, tie metal run over OUT shorted OUT to VSS, RB2's pSD came 0.30 um from a
+  tie against the kit's 0.31 um, and a via stack smaller than its box left RC2's VCCA open. Each
+  was moved or resized, and LVS and DRC pass (``signoff run signoff/lna_output_stage.toml``).
+
+A via stack at its defaults under CIN's strap
+  ``tests/faults/cin_via_default.patch`` puts the kit's default via stack back between the base
+  plate and CIN's TopMetal1 strap. DRC and LVS pass it, and a capacitance-only extraction cannot
+  see it. On the RC extraction the path from CIN to Q1's bases reads 11.24 ohm, and at slow_hot NF
+  rises to 5.30 dB and S21 falls to 12.81 dB (``signoff sim`` of noise and sparam on the patched
+  copy), so ``nf_max`` catches it.
+
+Output stage alone from 50 ohm, after the redraw
+  The stage2_noise bench now feeds ``stage2_nf_max``, the plan's 4.5 dB for the output stage.
+  The redrawn stage gives 7.55 dB at tt (7.41 dB at 6 GHz) and 8.84 dB at slow_hot, greatest in
+  band (``signoff sim`` of stage2_noise at the four corners, RC extraction). The whole IP's NF
+  is met, so the row stands in ``signoff/pending`` with its figures.
+
 Open in this revision
   The ``signoff run`` in the clean-clone ``.ci/run`` of commit d35513b (extracted core) meets
   every locked row except iip3 at every corner, both block configurations end in SIGNOFF PASS,

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before the first schematic, and the cases below were worked by hand
 against the kit's model files. A second set of cases (R1 to R3) came from a later reading of the
-plan. Each row gives the failing case, its severity, the fix taken and the test or run that
+plan, and R9 to R14 from a review of the drawn core at commit 59c5f45. Each row gives the failing case, its severity, the fix taken and the test or run that
 covers it now. "Not built yet" means the covering part does not exist in this revision, and the
 item stands in ``signoff/pending``.
 
@@ -158,3 +158,58 @@ item stands in ``signoff/pending``.
        there. This stands in ``signoff/pending``.
      - ``test_prediction_mismatch`` (tt) and ``test_prediction_mismatch_slow_hot``, ten samples
        each, and the rms comparison in the design notes.
+   * - R9
+     - The extraction was capacitance only, and every RF connection of the drawn core ran through
+       a via stack at the kit's defaults (2 x 2 cuts on Via1 to Via4 and one TopVia1 cut, about
+       11 ohm). Extracted with resistance, S21 fell to 10.51 dB at tt and 9.99 dB at slow_hot and
+       NF rose to 6.29 dB at slow_hot.
+     - serious
+     - Both stages drawn again around via arrays that fill each overlap, TopVia1 arrays under the
+       MIM straps, short wide emitter and ground straps. Both core cells are extracted with
+       resistance (``parasitics = "rc"``) for every bench. Extracted with resistance the core
+       gives 13.57 dB of S21 and 4.46 dB of NF at slow_hot (see the design notes).
+     - Every S-parameter, noise, stability and model row and ``s21_min_mismatch_slow_hot`` on
+       the RC extraction at every corner in CI; the path rows of both block configurations
+       (``paths`` bench, ``lna.paths``, tests in ``tests/test_paths.py``); the planted fault
+       ``cin_via_default`` (``nf_max``). The extraction uses the kit's typical via resistance at
+       every corner, which stands in ``signoff/pending`` as a tool row, with ``make rc-high`` in
+       its place.
+   * - R10
+     - Parts of VSS were joined only through the substrate, 0.2 to 25 Mohm apart, and LVS passed
+       because ptap1 counts as a wire.
+     - serious
+     - One metal VSS in each stage that every ptap1, resistor foot, bypass plate and bottom plate
+       reaches.
+     - ``vss_max`` rows of both block configurations (at most 0.5 ohm from any drawn VSS
+       terminal to the VSS pin). Resistor bodies' bulk terminals reach VSS only through the
+       substrate and are printed apart as ``vss_bulk_max_ohm``.
+   * - R11
+     - The model's NF row compares the extracted IP with a cascade of the same extracted IP, an
+       identity that cannot see a fault of the blocks, and the design equations serve only a
+       test at tt.
+     - moderate
+     - The equation model's NF and Zin of the input stage set beside the extracted stage.
+     - Not built yet: the next issue (IIP3 by design, with the model held to a two-tone). Stands
+       in ``signoff/pending``.
+   * - R12
+     - The multiplexer settling rows allowed 1 mV on 1.3 V and 0.3 V levels, where the detector
+       moves about 2 mV per dB.
+     - moderate
+     - Settling to 20 uV (about 0.01 dB) from the blocks' own sources: the detector's rsil load,
+       and RISO with RE1 and CE1 behind it.
+     - ``mux_settle_detector`` and ``mux_settle_isense`` (``test_mux`` bench, at most 100 ns).
+   * - R13
+     - IIP3 at slow_cold comes with Q3's base-collector junction 0.35 V forward, and the model
+       reads above the two-tone of the same circuit.
+     - moderate
+     - The headroom bench prints Q3's base-collector voltage (``vbc_q3_max_v``). Keeping Q3 out of
+       soft saturation and mending the model's IIP3 belong to the next issue.
+     - ``headroom`` bench at every corner (printed, no row). The rest is not built yet and stands
+       in ``signoff/pending``.
+   * - R14
+     - Common ground inductance: with an inductor between the IP's VSS and the ports' ground and
+       one in VCC, K falls below 1 and S11 rises above -7 dB.
+     - serious (application)
+     - The tolerated inductance is stated in the datasheet as an application condition. The
+       differential version is the design answer.
+     - ``make ground`` (outside CI), recorded in the design notes and the datasheet.

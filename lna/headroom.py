@@ -9,6 +9,8 @@ from lna.netlist import npn_devices, parse, probes, split_instance, unprobed
 from lna.spice_data import DataError, read_wrdata
 
 DUT = "xdut"
+Q3 = "xdut.xip.xout.xq3"
+Q3_FILE = "headroom_q3.dat"
 
 # resistor copies in the deck, by the cell and the two nets of the resistor that each stands for
 COPIES = {
@@ -78,7 +80,8 @@ def check_copies(deck_text, netlist_text):
         found = []
         for line in subckts[cell][1]:
             line_nodes, line_model = split_instance(line)
-            if line_model == model and set(line_nodes[:2]) == nets:
+            # an RC extraction puts terminals on pieces of the net (e1__emitter0xt1)
+            if line_model == model and {node.split("__")[0] for node in line_nodes[:2]} == nets:
                 found.append(line)
         if len(found) != 1:
             raise DataError(f"xrep_{name}: {len(found)} {model} resistors between {' and '.join(sorted(nets))} in {cell}")
@@ -86,6 +89,21 @@ def check_copies(deck_text, netlist_text):
         drawn = sizes(found[0], f"{cell} {found[0][0]}")
         if any(abs(a - b) > 1e-3 * b for a, b in zip(copy, drawn)):
             raise DataError(f"xrep_{name}: w, l = {copy} but {cell} {found[0][0]} has {drawn}")
+
+
+def q3_nodes(netlist_text):
+    """Q3's base and collector as ngspice names them."""
+    for device in npn_devices(netlist_text, DUT):
+        if device.path == Q3:
+            return device.base, device.collector
+    raise DataError(f"{Q3}: not in the netlist")
+
+
+def vbc_max(directory, base, collector):
+    """Greatest base-collector voltage over the run; positive is forward bias."""
+    vectors = [f"v({base})", f"v({collector})"]
+    data = read_wrdata(Path(directory) / Q3_FILE, vectors, scale="time")
+    return float(np.max(data[vectors[0]] - data[vectors[1]]))
 
 
 def worst(directory, filename, names):
@@ -100,8 +118,11 @@ def figures(directory):
     directory = Path(directory)
     cells = directory / "cells.spice"
     deck_text = (directory / "run.sp").read_text()
-    check_copies(deck_text, (cells.read_text() if cells.is_file() else "") + "\n" + deck_text)
+    netlist_text = (cells.read_text() if cells.is_file() else "") + "\n" + deck_text
+    check_copies(deck_text, netlist_text)
     vce_max, _ = worst(directory, "headroom.dat", names)
     vce_noref, _ = worst(directory, "headroom_noref.dat", names)
     vce_open, _ = worst(directory, "headroom_open.dat", names)
-    return {"vce_max_v": vce_max, "vce_max_noref_v": vce_noref, "vce_max_iref_open_v": vce_open}
+    vbc_q3 = vbc_max(directory, *q3_nodes(netlist_text))
+    return {"vce_max_v": vce_max, "vce_max_noref_v": vce_noref, "vce_max_iref_open_v": vce_open,
+            "vbc_q3_max_v": vbc_q3}

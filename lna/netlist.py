@@ -13,6 +13,7 @@ NPN = "npn13g2"
 class Device:
     path: str
     collector: str
+    base: str
     emitter: str
 
 
@@ -85,7 +86,7 @@ def npn_devices(text, instance):
         if name == NPN:
             if len(nodes) != 4:
                 raise DataError(f"{path}: npn13G2 with {len(nodes)} nodes")
-            devices.append(Device(path, nodes[0], nodes[2]))
+            devices.append(Device(path, *nodes[:3]))
             return
         if name not in subckts:
             return

@@ -4,6 +4,14 @@ Magic's RC extraction leaves each net as pieces joined by wire resistors, with e
 terminal on a piece of its own. We find each schematic instance among the extracted devices by
 model, size and nets, and take the effective resistance between two terminals from the
 conductance matrix of the net's wire resistors.
+
+A resistor's contact ends belong to the resistor: the kit's rppd and rsil models, with postsim=1
+as the extraction writes them, leave out 4.5 ohm um over the width at each end and expect the
+extraction to carry it, while the schematic's resistor (postsim=0) holds it. A path that ends on a
+resistor is therefore printed twice: as extracted (_total_ohm), and beyond the resistor's own ends
+(_ohm), which is what the drawing adds to the schematic. Resistor bodies' bulk terminals reach VSS
+only through the substrate under them; they are printed apart (vss_bulk_max_ohm) from the drawn
+VSS terminals (vss_max_ohm).
 """
 
 import argparse
@@ -49,6 +57,10 @@ PATHS = {
         "cout_rfout": ("COUT.bottom", "RFOUT"),
     },
 }
+
+# the kit's end resistance of a resistor's contacts, ohm times metre of width (rqrc in its models)
+END_OHM_M = 4.5e-6
+RESISTORS = ("rppd", "rsil")
 
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+))([eE][-+]?\d+)?([a-zA-Z]*)$")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -148,11 +160,13 @@ def match_devices(schematic_body, extracted_body):
         if model in ("rppd", "rsil") and net_of(nodes[0]) != net_of(nodes[1]):
             turned = [nodes[1], nodes[0], nodes[2]]
             groups.setdefault(signature(model, params, [net_of(node) for node in turned]), []).append(turned)
-    wanted = {}
+    wanted, ends = {}, {}
     for name, nodes, model, params in devices(schematic_body):
         if model not in PINS:
             continue
         wanted.setdefault(signature(model, params, nodes), []).append(name[1:].upper())
+        if model in RESISTORS:
+            ends[name[1:].upper()] = END_OHM_M / number(params["w"])
     matched = {}
     for key, names in wanted.items():
         found = groups.get(key, [])
@@ -162,7 +176,7 @@ def match_devices(schematic_body, extracted_body):
         # devices that share every net are interchangeable, so each name takes one in turn
         for name, nodes in zip(names, found):
             matched[name] = nodes
-    return matched
+    return matched, ends
 
 
 def wires(body):
@@ -233,6 +247,8 @@ def terminals(spec, ports, matched):
         return [names[spec.lower()]]
     instances, pin = spec.rsplit(".", 1)
     nodes = []
+    if pin not in {pin_ for pins in PINS.values() for pin_ in pins}:
+        raise DataError(f"no pin {pin}")
     for instance in instances.split("+"):
         if instance not in matched:
             raise DataError(f"no instance {instance} in the extraction")
@@ -244,9 +260,27 @@ def terminals(spec, ports, matched):
     return nodes
 
 
-def worst(resistors, starts, ends):
-    """Greatest resistance from any start to any end, and that pair."""
-    return max((effective_resistance(resistors, a, b), a, b) for a in starts for b in ends)
+def contact_end(node, matched, ends):
+    """The kit's contact-end resistance of the resistor terminal on node, else 0."""
+    for name, nodes in matched.items():
+        if name in ends and node in nodes[:2]:
+            return ends[name]
+    return 0.0
+
+
+def worst(resistors, starts, finishes, matched=None, ends=None):
+    """Greatest resistance from any start to any end beyond resistor contact ends, as
+    (beyond the ends, as extracted, start, end)."""
+    found = []
+    for a in starts:
+        for b in finishes:
+            total = effective_resistance(resistors, a, b)
+            contacts = sum(contact_end(node, matched or {}, ends or {}) for node in (a, b))
+            if total < contacts:
+                raise DataError(f"{a} to {b}: {total:.4g} ohm extracted, less than the "
+                                f"{contacts:.4g} ohm of the resistor's own contact ends")
+            found.append((total - contacts, total, a, b))
+    return max(found)
 
 
 def check_extracted(resistors, matched, nodes):
@@ -266,19 +300,27 @@ def measure(cell, extracted_text, schematic_text, paths=None):
     paths = PATHS[cell] if paths is None else paths
     ports, body = subcircuit(extracted_text, cell)
     _, schematic_body = subcircuit(schematic_text, cell)
-    matched = match_devices(schematic_body, body)
+    matched, ends = match_devices(schematic_body, body)
     resistors = wires(body)
     figures, pairs = {}, {}
     for name, (start, end) in paths.items():
-        starts, ends = terminals(start, ports, matched), terminals(end, ports, matched)
-        check_extracted(resistors, matched, starts + ends)
+        starts, finishes = terminals(start, ports, matched), terminals(end, ports, matched)
+        check_extracted(resistors, matched, starts + finishes)
         figure = f"path_{name}_ohm"
-        figures[figure], *pairs[figure] = worst(resistors, starts, ends)
+        figures[figure], total, *pairs[figure] = worst(resistors, starts, finishes, matched, ends)
+        if any(contact_end(node, matched, ends) for node in pairs[figure]):
+            figures[f"path_{name}_total_ohm"] = total
     vss_port = terminals("VSS", ports, matched)
-    ground = [node for nodes in matched.values() for node in nodes if net_of(node) == "vss"]
-    if not ground:
+    drawn, bulk = [], []
+    for name, nodes in matched.items():
+        for pin, node in enumerate(nodes):
+            if net_of(node) == "vss":
+                (bulk if name in ends and pin == 2 else drawn).append(node)
+    if not drawn:
         raise DataError("no device terminal on VSS")
-    figures["vss_max_ohm"], *pairs["vss_max_ohm"] = worst(resistors, ground, vss_port)
+    figures["vss_max_ohm"], _, *pairs["vss_max_ohm"] = worst(resistors, drawn, vss_port, matched, ends)
+    if bulk:
+        figures["vss_bulk_max_ohm"], _, *pairs["vss_bulk_max_ohm"] = worst(resistors, bulk, vss_port)
     return figures, pairs
 
 

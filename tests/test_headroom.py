@@ -2,11 +2,22 @@ import numpy as np
 import pytest
 
 from conftest import CELLS, DECK, printed_figures, run_post, truncate_last_line, write_wrdata_file
-from lna.headroom import check_copies
+from lna.headroom import check_copies, q3_nodes
 from lna.netlist import npn_devices, probes, unprobed
 from lna.spice_data import DataError
 
-
+# Q3 nested as in the IP, its base and collector reaching up to the toy deck's own level
+IP_CELLS = CELLS.replace("xq3 out in 0 vss npn13G2 Nx=1\n", "xq3 out in 0 vss npn13G2 Nx=1\nxip c3 b3 0 ip\n") + """\
+.subckt stage c b vss
+xq3 c b e3 vss npn13G2 Nx=10
+.ends
+.subckt ip c b vss
+xout c b vss stage
+.ends
+"""
+IP_DECK = DECK.replace("let vce_mid = v(q)\n", "let vce_mid = v(q)\nlet vce_q3 = v(xdut.c3) - v(xdut.xip.xout.e3)\n")
+VCE_PROBES = ("vce_leaf", "vce_mid", "vce_q3")
+Q3_VECTORS = ("v(xdut.b3)", "v(xdut.c3)")
 
 def test_devices_are_found_with_ngspice_node_names():
     devices = npn_devices(CELLS + DECK, "xdut")
@@ -37,15 +48,21 @@ def test_unclosed_subcircuit_fails():
         npn_devices(CELLS.replace(".ends\n.subckt mid", ".subckt mid"), "xdut")
 
 
-def write_run(directory, peaks, noref=(0.1, 0.2), open_reference=(0.3, 0.05)):
-    (directory / "run.sp").write_text(DECK)
-    (directory / "cells.spice").write_text(CELLS)
+def write_run(directory, peaks, noref=(0.1, 0.2), open_reference=(0.3, 0.05), vbc_peak=-0.5):
+    (directory / "run.sp").write_text(IP_DECK)
+    (directory / "cells.spice").write_text(IP_CELLS)
     time = np.linspace(0, 10e-9, 2001)
     for name, values in (("headroom.dat", peaks), ("headroom_noref.dat", noref),
                          ("headroom_open.dat", open_reference)):
         write_wrdata_file(directory / name, "time", time,
                           [(probe, peak * np.sin(2 * np.pi * 6e8 * time) ** 2)
-                           for probe, peak in zip(("vce_leaf", "vce_mid"), values)])
+                           for probe, peak in zip(VCE_PROBES, values + (0.01,))])
+
+    # the base swings 0.4 V about a point vbc_peak - 0.4 V from the collector
+    base = 0.9 + 0.4 * np.sin(2 * np.pi * 6e8 * time)
+    collector = np.full_like(time, 1.3 - vbc_peak)
+    write_wrdata_file(directory / "headroom_q3.dat", "time", time,
+                      list(zip(Q3_VECTORS, (base, collector))))
 
 
 @pytest.mark.parametrize("peaks, expected", [((1.2, 1.45), 1.45), ((1.45, 1.2), 1.45)])
@@ -61,7 +78,7 @@ def test_post_prints_the_largest_in_both_orders(tmp_path, peaks, expected):
 
 def test_post_fails_on_an_unprobed_device(tmp_path):
     write_run(tmp_path, (1.0, 1.0))
-    (tmp_path / "run.sp").write_text(DECK.replace("let vce_mid = v(q)\n", ""))
+    (tmp_path / "run.sp").write_text(IP_DECK.replace("let vce_mid = v(q)\n", ""))
     result = run_post("headroom", tmp_path)
     assert result.returncode != 0 and "without a VCE probe" in result.stderr
 
@@ -87,13 +104,21 @@ X2 FBI VB1 VSS rppd l=4.54u w=0.5u b=0
 .ends
 """
 
+EXTRACTED_RC = """\
+.subckt lna_input_stage RFIN FBI FBO VB1 VCAS1 OUT ISENSE VCCA VSS
+X1 e1__emitter0xt1 VSS__label6xt4 VSS__label6xt3 rsil l=5.285u w=10u postsim=1
+X2 FBI__label3xt0 VB1__label4xt0 VSS__label6xt5 rppd l=4.54u w=0.5u b=0 postsim=1
+Rw6 e1__emitter0xn1 e1__emitter0xt1 1.92203
+.ends
+"""
+
 COPIES = """\
 xrep_re1 rep_re1 0 0 rsil w=10e-6 l=5.285e-6 m=1 b=0
 xrep_rb1 rep_rb1 0 0 rppd w=0.5e-6 l=4.54e-6 m=1 b=0
 """
 
 
-@pytest.mark.parametrize("netlist", [CORE, EXTRACTED])
+@pytest.mark.parametrize("netlist", [CORE, EXTRACTED, EXTRACTED_RC])
 def test_copies_match_schematic_and_extracted_netlists(netlist):
     check_copies(DECK + COPIES, netlist)
 
@@ -102,6 +127,11 @@ def test_copies_match_schematic_and_extracted_netlists(netlist):
 def test_a_copy_of_another_size_fails(old, new):
     with pytest.raises(DataError, match="xrep_"):
         check_copies(DECK + COPIES.replace(old, new), CORE)
+
+
+def test_a_piece_of_another_net_does_not_count():
+    with pytest.raises(DataError, match="0 rsil resistors between e1 and vss"):
+        check_copies(DECK + COPIES, EXTRACTED_RC.replace("VSS__label6xt4 VSS__label6xt3 rsil", "c1__a0 VSS__label6xt3 rsil"))
 
 
 def test_a_copy_without_its_resistor_fails():
@@ -116,8 +146,8 @@ def test_a_garbled_size_fails():
 
 def test_post_checks_the_copies(tmp_path):
     write_run(tmp_path, (1.0, 1.0))
-    (tmp_path / "cells.spice").write_text(CELLS + CORE)
-    (tmp_path / "run.sp").write_text(DECK + COPIES.replace("l=5.285e-6", "l=2.6425e-6"))
+    (tmp_path / "cells.spice").write_text(IP_CELLS + CORE)
+    (tmp_path / "run.sp").write_text(IP_DECK + COPIES.replace("l=5.285e-6", "l=2.6425e-6"))
     result = run_post("headroom", tmp_path)
     assert result.returncode != 0 and "xrep_re1" in result.stderr
 
@@ -127,3 +157,40 @@ def test_post_fails_without_the_open_reference_case(tmp_path):
     (tmp_path / "headroom_open.dat").unlink()
     result = run_post("headroom", tmp_path)
     assert result.returncode != 0 and result.stdout == ""
+
+
+def test_q3_is_found_through_the_hierarchy():
+    assert q3_nodes(IP_CELLS + IP_DECK) == ("xdut.b3", "xdut.c3")
+
+
+@pytest.mark.parametrize("vbc_peak", [0.35, -0.2])
+def test_post_prints_q3_base_less_collector(tmp_path, vbc_peak):
+    write_run(tmp_path, (1.0, 1.0), vbc_peak=vbc_peak)
+    result = run_post("headroom", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert printed_figures(result.stdout)["vbc_q3_max_v"] == pytest.approx(vbc_peak, abs=1e-3)
+
+
+def test_q3_columns_swapped_fail(tmp_path):
+    write_run(tmp_path, (1.0, 1.0), vbc_peak=0.35)
+    path = tmp_path / "headroom_q3.dat"
+    lines = path.read_text().splitlines(keepends=True)
+    lines[0] = lines[0].replace(Q3_VECTORS[0], "v(swap)").replace(Q3_VECTORS[1], Q3_VECTORS[0])
+    path.write_text("".join(lines).replace("v(swap)", Q3_VECTORS[1]))
+    result = run_post("headroom", tmp_path)
+    assert result.returncode != 0 and "headroom_q3.dat: header" in result.stderr
+
+
+def test_post_fails_without_the_collector_vector(tmp_path):
+    write_run(tmp_path, (1.0, 1.0))
+    time = np.linspace(0, 10e-9, 11)
+    write_wrdata_file(tmp_path / "headroom_q3.dat", "time", time, [(Q3_VECTORS[0], np.full_like(time, 0.9))])
+    result = run_post("headroom", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def test_post_fails_when_q3_is_not_in_the_netlist(tmp_path):
+    write_run(tmp_path, (1.0, 1.0))
+    (tmp_path / "cells.spice").write_text(IP_CELLS.replace("xq3 c b e3", "xq3b c b e3"))
+    result = run_post("headroom", tmp_path)
+    assert result.returncode != 0 and "xdut.xip.xout.xq3: not in the netlist" in result.stderr

@@ -18,7 +18,7 @@ def wire(text, name):
 def test_every_wire_is_scaled_and_nothing_else():
     text, count = scale_wires.scale(EXTRACTED, 2.0)
     assert count == 11
-    assert wire(text, "Rw8") == pytest.approx(3.0)
+    assert wire(text, "Rw8") == pytest.approx(12.0)
     assert wire(text, "Rw5") == pytest.approx(600.0)
     assert "Rfloat0 net_1_0_2_0 0 1e15" in text
     assert "Cw0 A__label1xt0 VSS 1.2e-15" in text
@@ -38,4 +38,4 @@ def test_truncated_or_garbled_netlist_fails():
     with pytest.raises(DataError, match="no .ends"):
         scale_wires.scale(EXTRACTED.replace(".ends probe_cell", ""), 2.0)
     with pytest.raises(DataError, match="not a number"):
-        scale_wires.scale(EXTRACTED.replace("Rw8 C C__label4xt0 1.5", "Rw8 C C__label4xt0 1.5q!"), 2.0)
+        scale_wires.scale(EXTRACTED.replace("Rw8 C C__label4xt0 6.0", "Rw8 C C__label4xt0 6.0q!"), 2.0)

@@ -71,11 +71,19 @@ Two commands set up and check everything:
 
 The two core stages are drawn by KLayout scripts (`layout/lna_input_stage.py` and
 `layout/lna_output_stage.py`) that take every size from the schematic netlist, so a resize in xschem
-needs only `make netlist layout`. `make layout-png` redraws their images in `doc/img`. Every bench of
-signoff/uwb_lna.toml simulates the extracted core.
+needs only `make netlist layout`. `make layout-png` redraws their images in `doc/img`. Both core
+cells are extracted with their wire resistance and capacitance (`parasitics = "rc"`), and every
+bench of signoff/uwb_lna.toml, transient ones included, simulates that RC extraction; the other
+cells are simulated from their schematics. The block configurations also print the series
+resistance of the core's RF, emitter, bypass and VSS connections from the RC extraction
+(`python3 -m lna.paths CELL`, bench `paths`), each judged beyond the resistor's own contact ends
+that the kit's postsim models leave to the extraction. signoff extracts with the kit's typical via
+and sheet resistances at every corner; `make rc-high` scales the extracted wires to the kit's
+high-resistance values and runs the S-parameters and noise at tt and slow_hot.
 
 `make iip3 CORNER=...` (a two-tone transient of the whole IP), `make iip3-sweep CORNER=...` (the
-model's IIP3 from 3.1 to 10.6 GHz), `make crossings` (the corners that no locked corner covers) and
+model's IIP3 from 3.1 to 10.6 GHz), `make crossings` (the corners that no locked corner covers),
+`make rc-high`, `make ground` (S-parameters with 20 to 200 pH in the IP's VSS and VCC) and
 `make calibrate` (the test-pin law's constants, written to `lna/testpin_cal.json`) are kept out of
 CI. `python3 scripts/datasheet_table.py --run "..."` and `python3 scripts/datasheet_plots.py` make
 the datasheet's corner tables and curves from the folders of a whole `signoff run`.
