@@ -96,30 +96,8 @@ wrdata headroom.dat vce_xbias_xqa vce_xbias_xqb vce_xbias_xqr1 vce_xbias_xqdr1 v
 * Q3's base and collector, for its forward bias under the tone
 wrdata headroom_q3.dat v(xdut.xip.xout.b3) v(xdut.xip.xout.c3)
 
-* IREF off: the header must take the supply off every npn13G2
+* reference open, with no leak through its 1 Mohm either, and IREF off
 alter iref dc=0
-tran 5p 1n 0 10p
-let vce_xbias_xqa = v(xdut.xip.xbias.na)
-let vce_xbias_xqb = v(xdut.xip.xbias.wb) - v(xdut.xip.xbias.ew)
-let vce_xbias_xqr1 = v(xdut.xip.xbias.cr1) - v(xdut.xip.xbias.er1)
-let vce_xbias_xqdr1 = v(xdut.xip.xbias.nref1) - v(xdut.xip.xbias.cr1)
-let vce_xbias_xqdr3 = v(xdut.xip.vb2) - v(xdut.xip.xbias.cr3)
-let vce_xbias_xqh1 = v(xdut.xip.xbias.ch1) - v(xdut.xip.vb1)
-let vce_xbias_xqd1 = v(xdut.xip.xbias.dd1)
-let vce_xbias_xqd2 = v(xdut.xip.xbias.dd2)
-let vce_xbias_xqr3 = v(xdut.xip.xbias.cr3) - v(xdut.xip.xbias.er3)
-let vce_xbias_xqr2 = v(xdut.xip.xbias.cr2) - v(xdut.xip.xbias.er2)
-let vce_xbias_xqdet = v(xdut.xip.idet) - v(xdut.xip.xbias.edet)
-let vce_xin_xq1a = v(xdut.xip.xin.c1) - v(xdut.xip.xin.e1)
-let vce_xin_xq1c = v(xdut.xip.mid) - v(xdut.xip.xin.c1)
-let vce_xout_xq2 = v(xdut.xip.xout.c2) - v(xdut.xip.xout.b3)
-let vce_xout_xq3 = v(xdut.xip.xout.c3) - v(xdut.xip.xout.e3)
-let vce_xout_xq4 = v(xdut.xip.xout.out) - v(xdut.xip.xout.c3)
-let vce_xdet_xqdet1 = v(xdut.xip.xdet.col_det) - v(xdut.xip.xdet.emit_det)
-let vce_xdet_xqref1 = v(xdut.xip.xdet.mirror) - v(xdut.xip.xdet.emit_ref)
-wrdata headroom_noref.dat vce_xbias_xqa vce_xbias_xqb vce_xbias_xqr1 vce_xbias_xqdr1 vce_xbias_xqdr3 vce_xbias_xqh1 vce_xbias_xqd1 vce_xbias_xqd2 vce_xbias_xqr3 vce_xbias_xqr2 vce_xbias_xqdet vce_xin_xq1a vce_xin_xq1c vce_xout_xq2 vce_xout_xq3 vce_xout_xq4 vce_xdet_xqdet1 vce_xdet_xqref1
-
-* reference open, with no leak through its 1 Mohm either
 alter rref 1e15
 tran 5p 1n 0 10p
 let vce_xbias_xqa = v(xdut.xip.xbias.na)
@@ -141,5 +119,31 @@ let vce_xout_xq4 = v(xdut.xip.xout.out) - v(xdut.xip.xout.c3)
 let vce_xdet_xqdet1 = v(xdut.xip.xdet.col_det) - v(xdut.xip.xdet.emit_det)
 let vce_xdet_xqref1 = v(xdut.xip.xdet.mirror) - v(xdut.xip.xdet.emit_ref)
 wrdata headroom_open.dat vce_xbias_xqa vce_xbias_xqb vce_xbias_xqr1 vce_xbias_xqdr1 vce_xbias_xqdr3 vce_xbias_xqh1 vce_xbias_xqd1 vce_xbias_xqd2 vce_xbias_xqr3 vce_xbias_xqr2 vce_xbias_xqdet vce_xin_xq1a vce_xin_xq1c vce_xout_xq2 vce_xout_xq3 vce_xout_xq4 vce_xdet_xqdet1 vce_xdet_xqref1
+* IREF off with the reference's 1 Mohm back: the header must take the supply off every npn13G2.
+* On the RC-extracted core this operating point failed at ff, 2.25 V and 85 C (make crossings);
+* 1 Tohm from every node to ground, set only for this last run, lets it converge beside the 1 Mohm
+alter rref 1meg
+option rshunt=1e12
+tran 5p 1n 0 10p
+let vce_xbias_xqa = v(xdut.xip.xbias.na)
+let vce_xbias_xqb = v(xdut.xip.xbias.wb) - v(xdut.xip.xbias.ew)
+let vce_xbias_xqr1 = v(xdut.xip.xbias.cr1) - v(xdut.xip.xbias.er1)
+let vce_xbias_xqdr1 = v(xdut.xip.xbias.nref1) - v(xdut.xip.xbias.cr1)
+let vce_xbias_xqdr3 = v(xdut.xip.vb2) - v(xdut.xip.xbias.cr3)
+let vce_xbias_xqh1 = v(xdut.xip.xbias.ch1) - v(xdut.xip.vb1)
+let vce_xbias_xqd1 = v(xdut.xip.xbias.dd1)
+let vce_xbias_xqd2 = v(xdut.xip.xbias.dd2)
+let vce_xbias_xqr3 = v(xdut.xip.xbias.cr3) - v(xdut.xip.xbias.er3)
+let vce_xbias_xqr2 = v(xdut.xip.xbias.cr2) - v(xdut.xip.xbias.er2)
+let vce_xbias_xqdet = v(xdut.xip.idet) - v(xdut.xip.xbias.edet)
+let vce_xin_xq1a = v(xdut.xip.xin.c1) - v(xdut.xip.xin.e1)
+let vce_xin_xq1c = v(xdut.xip.mid) - v(xdut.xip.xin.c1)
+let vce_xout_xq2 = v(xdut.xip.xout.c2) - v(xdut.xip.xout.b3)
+let vce_xout_xq3 = v(xdut.xip.xout.c3) - v(xdut.xip.xout.e3)
+let vce_xout_xq4 = v(xdut.xip.xout.out) - v(xdut.xip.xout.c3)
+let vce_xdet_xqdet1 = v(xdut.xip.xdet.col_det) - v(xdut.xip.xdet.emit_det)
+let vce_xdet_xqref1 = v(xdut.xip.xdet.mirror) - v(xdut.xip.xdet.emit_ref)
+wrdata headroom_noref.dat vce_xbias_xqa vce_xbias_xqb vce_xbias_xqr1 vce_xbias_xqdr1 vce_xbias_xqdr3 vce_xbias_xqh1 vce_xbias_xqd1 vce_xbias_xqd2 vce_xbias_xqr3 vce_xbias_xqr2 vce_xbias_xqdet vce_xin_xq1a vce_xin_xq1c vce_xout_xq2 vce_xout_xq3 vce_xout_xq4 vce_xdet_xqdet1 vce_xdet_xqref1
+
 .endc
 .end

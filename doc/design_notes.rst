@@ -315,6 +315,13 @@ Crossings outside the locked corners
   below. The level shifters at VDD 1.08 V and VCC 2.75 V (ss, -20 C) switch within 3.8 ns,
   reach 2.75 V and 0 V, and stay off while VDD is low (``level_shifter`` bench, schematic).
 
+  Run again on the RC extraction of the core as redrawn for its series resistance
+  (``make crossings`` at commit 5b1e7dd, the headroom part with the deck of the next commit):
+  S21 of 14.81, 13.66, 12.38 and 15.90 dB, S11 of -8.64, -8.14, -7.46 and -8.88 dB, S22 of
+  -10.17, -10.31, -9.98 and -9.28 dB and NF of 2.97, 4.08, 4.93 and 2.66 dB, in the order of the
+  table; VCE 1.35 V at fast_cold and 1.06 V at fast_hot_low. The level shifters switch within
+  3.8 ns at shifter_stress.
+
 Output stage alone from 50 ohm
   The ``stage2_noise`` bench (the output stage alone, driven from a noiseless 50 ohm source,
   extracted core) gives 7.50 dB at tt and 8.78 dB at slow_hot, greatest in band (``signoff
@@ -538,6 +545,15 @@ The kit's high-resistance vias take half the margin at slow_hot
   -8.79 dB of S22 at slow_hot, and 13.62 dB and 3.74 dB at tt, nominal. With the typical
   extraction the cost of the wiring at slow_hot is 0.09 dB of S21 against the old layout's
   capacitance-only figure, so no device was resized for it.
+
+The IREF-off operating point failed at a crossing
+  On the RC-extracted core, the headroom bench's run with IREF off found no operating point at
+  fast_hot_low (ff, 2.25 V, 85 C): gmin and source stepping both failed with the header off and
+  most nodes floating (``make crossings``). The locked corners converged. A 1 Tohm shunt on every
+  node (``.option rshunt=1e12``) made it converge, but across the whole deck it also moved the
+  open-reference figure at fast_cold from 0.480 to 0.446 V, since that run has no other path to
+  ground at IREF. The open-reference run now comes first, with no shunt, and the shunt is set
+  only for the last run, IREF off beside the reference's 1 Mohm.
 
 LVS and DRC stopped the output stage's redraw five times
   Q2, drawn mirrored beside Q3, gave its pin bars in the PCell's order, so the script took its

@@ -38,10 +38,11 @@ CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 
 # where each bench's figure comes from
 SOURCES = {
-    "sparam": "extracted",
-    "noise": "extracted",
-    "stability": "extracted",
-    "function": "extracted",
+    "sparam": "extracted (RC)",
+    "noise": "extracted (RC)",
+    "stage2_noise": "extracted (RC)",
+    "stability": "extracted (RC)",
+    "function": "extracted (RC)",
     "headroom": "schematic",
     "powerup": "schematic",
     "testmode": "schematic",

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""S-parameter and noise table of the whole IP at typical, extracted core, schematic netlists for the rest."""
+"""S-parameter and noise table of the whole IP at typical, RC-extracted core, schematic netlists for the rest."""
 
 import subprocess
 import sys
@@ -37,7 +37,7 @@ def main():
         s = 20 * np.log10(np.abs(network.s[index]))
         nf = noise.nf_at_db(frequency, inoise, at=ghz * 1e9)
         print(f"{network.f[index] / 1e9:7.2f} {s[0, 0]:8.2f} {s[1, 0]:8.2f} {s[0, 1]:8.2f} {s[1, 1]:8.2f} {nf:7.2f}")
-    print("\ntt corner, 2.5 V, 27 C, extracted core, schematic netlists for the rest")
+    print("\ntt corner, 2.5 V, 27 C, RC-extracted core, schematic netlists for the rest")
 
 
 if __name__ == "__main__":
