@@ -194,6 +194,14 @@ class Block:
         """A port: text on the metal's text layer over a small box on its pin layer."""
         half = size / 2
         self.rect(metal, x - half, y - half, x + half, y + half, kind=2)
+        self.text(net, metal, x, y)
+
+    def text(self, net, metal, x, y):
+        """A net name on the metal's text layer with no pin box, so that it stays an inner net.
+
+        Magic extracts no wire resistance on an unlabelled net that joins npn13G2 terminals, so
+        each inner net that a path is measured on carries its schematic name this way.
+        """
         text = pya.DText(net, pya.DTrans(snap(x), snap(y)))
         self.top.shapes(self.layout.layer(METALS[metal], 25)).insert(text)
 

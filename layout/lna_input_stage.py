@@ -5,7 +5,7 @@ from pathlib import Path
 import pya
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import METALS, Block, netlist_path, snap  # noqa: E402
+from common import Block, netlist_path, snap  # noqa: E402
 
 NETLIST, GDS = netlist_path("lna_input_stage")
 block = Block("lna_input_stage", NETLIST)
@@ -25,11 +25,6 @@ def plate(metals, x1, y1, x2, y2):
 
 def fill(x1, y1, x2, y2, bottom, top):
     return block.via_fill(box(x1, y1, x2, y2), bottom, top)
-
-
-def text(net, metal, x, y):
-    """A net name on the metal's text layer with no pin box, so that Magic extracts the net's resistance."""
-    block.top.shapes(block.layout.layer(METALS[metal], 25)).insert(pya.DText(net, pya.DTrans(snap(x), snap(y))))
 
 
 def taps(x1, y1, x2, y2):
@@ -86,7 +81,7 @@ block.rect("Metal2", e1_left, emitter_a.bottom, e1_pad_left + 0.5, emitter_b.top
 e1_pad = plate(("Metal1", "Metal2"), e1_pad_left, e1_contact.bottom, e1_contact.right, e1_contact.top)
 fill(e1_pad.left, e1_pad.bottom, e1_pad.right, e1_pad.top, "Metal1", "Metal2")
 e1_stack = fill(e1_pad.left, e1_pad.bottom, foot.left - 0.4, e1_pad.top, "Metal2", "TopMetal1")
-text("E1", "Metal2", e1_left + 0.5, 0.0)
+block.text("E1", "Metal2", e1_left + 0.5, 0.0)
 
 # VSS trunk from RE1's foot to Metal5, with ties along RE1's foot and under its body
 CLEAR = 0.35

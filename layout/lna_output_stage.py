@@ -28,16 +28,6 @@ def bottom_plate(device):
     return layer_box(device, METALS["Metal5"])
 
 
-def net_name(net, metal, x, y):
-    """A bare text on the metal that names an inner net.
-
-    Magic extracts no wire resistance on an unlabelled net that joins npn13G2 terminals, so each
-    such net gets its schematic name here (no pin box, so it stays an inner net for LVS).
-    """
-    text = pya.DText(net, pya.DTrans(snap(x), snap(y)))
-    block.top.shapes(block.layout.layer(METALS[metal], 25)).insert(text)
-
-
 def ties(x1, y1, x2, y2):
     """Substrate ties filling a box on the VSS Metal1."""
     cell = block.pcell("ptap1", {})
@@ -72,7 +62,7 @@ vcas2_bar = block.rect("Metal1", base_4.left, base_4.bottom - 0.9, base_4.right,
 e3_pad = block.rect("Metal1", head_3.left, head_3.bottom, head_3.right, b3_bar.bottom - 0.25)
 e3_sheet = block.rect("Metal2", emitter_3.left, e3_pad.bottom, emitter_3.right, emitter_3.top)
 block.via_fill(e3_pad & e3_sheet, "Metal1", "Metal2")
-net_name("e3", "Metal1", e3_pad.center().x, e3_pad.center().y)
+block.text("e3", "Metal1", e3_pad.center().x, e3_pad.center().y)
 
 # C3: Q3's collector up to Q4's emitter on Metal2
 c3_pad = block.rect("Metal1", collector_3.left, collector_3.bottom, collector_3.right, vcas2_bar.bottom - 0.25)
@@ -89,7 +79,7 @@ block.label("VCAS2", "Metal1", vcas2.left + 0.8, q4.box.top - 1.0, size=0.4)
 out_stack = pya.DBox(collector_4.left, emitter_4.top + 0.5, collector_4.right, q4.box.top + 2.7)
 out = block.rect("Metal1", collector_4.left, collector_4.bottom, collector_4.right, out_stack.top + 0.6)
 block.via_fill(out_stack, "Metal1", "TopMetal1")
-net_name("out", "Metal1", out.center().x, out.top - 0.3)
+block.text("out", "Metal1", out.center().x, out.top - 0.3)
 rf2 = block.place("RF2", left=out.left, bottom=out.top - 0.48)
 rl2 = block.place("RL2", right=out.right, bottom=out.top - 0.48)
 cout = block.place("COUT", left=q3.box.right + 7.0, center_y=out_stack.center().y)
@@ -103,7 +93,7 @@ f2 = rf2.pins("Metal1")[1]
 f2_stack = pya.DBox(f2.right - 7.5, f2.bottom, f2.right, f2.bottom + 4.2)
 f2_pad = block.rect("Metal1", f2_stack.left, f2_stack.bottom, f2_stack.right, f2_stack.top)
 block.via_fill(f2_stack, "Metal1", "Metal5")
-net_name("f2", "Metal1", f2_pad.center().x, f2_pad.center().y)
+block.text("f2", "Metal1", f2_pad.center().x, f2_pad.center().y)
 cf2 = block.place("CF2", right=f2_stack.left - 1.5, bottom=f2_stack.bottom - 2.0)
 block.rect("Metal5", bottom_plate(cf2).right - 1.0, f2_stack.bottom, f2_stack.right, f2_stack.top)
 block.label("FBO", "TopMetal1", plate(cf2).center().x, plate(cf2).center().y, size=1.0)
@@ -121,7 +111,7 @@ block.rect("Metal1", b3_pad.right - 0.5, b3_bar.bottom, b3_bar.left + 0.5, b3_ba
 block.rect("Metal2", emitter_2.right - 0.5, emitter_2.bottom, b3_pad.right, emitter_2.top)
 b3_sheet = block.rect("Metal2", b3_pad.left, b3_pad.bottom, b3_pad.right, emitter_2.top)
 block.via_fill(b3_pad & b3_sheet, "Metal1", "Metal2")
-net_name("b3", "Metal1", b3_pad.center().x, b3_pad.bottom + 0.3)
+block.text("b3", "Metal1", b3_pad.center().x, b3_pad.bottom + 0.3)
 re2 = block.place("RE2", left=q2.box.right + GAP, top=b3_pad.bottom + 0.6)
 foot_2, head_2 = re2.pins("Metal1")
 
@@ -147,7 +137,7 @@ block.label("VB2", "Metal1", vb2.center().x, vb2.center().y, size=0.2)
 c2_stack = pya.DBox(collector_2.left, q2.box.bottom - 5.5, collector_2.right, collector_2.bottom - 0.3)
 c2 = block.rect("Metal1", collector_2.left, c2_stack.bottom, collector_2.right, collector_2.top)
 block.via_fill(c2_stack, "Metal1", "TopMetal1")
-net_name("c2", "Metal1", c2.center().x, c2.bottom + 0.3)
+block.text("c2", "Metal1", c2.center().x, c2.bottom + 0.3)
 rc2 = block.place("RC2", center_x=column_x, top=q2.box.bottom - GAP)
 vcca_2, c2_end = rc2.pins("Metal1")
 block.rect("Metal1", c2_end.left, c2_end.bottom, c2.left + 0.5, c2_end.top)

@@ -53,10 +53,15 @@ simulations of the same corner.
 | IIP3 at 6 GHz, two tones at 5.9 and 6.1 GHz | at least -10 dBm | -11.11 dBm at tt, -12.72 dBm at slow_cold | extracted core | make iip3 (outside CI, commit 0968cc7) |
 
 The IIP3 row misses at tt, slow_cold and slow_hot and stands in `signoff/pending` with three
-attempts in `doc/attempts/`. Four planted faults run in CI: RF1 at half its width (S11), RE3 at
-twice its length (the model's S21), the via stacks between E1 and RE1 left out of the input
-stage's layout (LVS of its block configuration) and a break-before-make in the logic that keeps
-the old switch closed (logic bench).
+attempts in `doc/attempts/`. Five planted faults run in CI: RF1 at half its width (S11), RE3 at
+twice its length (the model's S21), the via array between E1 and RE1 left out of the input
+stage's layout (LVS of its block configuration), the via array under CIN's strap left at the kit
+via stack's defaults, which only the RC extraction sees (NF), and a break-before-make in the
+logic that keeps the old switch closed (logic bench).
+
+Every bench, transient ones included, runs on the RC extraction of the core; none stays on the
+capacitance-only extraction. A testmode run at tt took 281 s on the RC extraction and 280 s on
+the capacitance-only one (`signoff sim` of testmode at tt, side by side).
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst), the failures met on the way are in
 [doc/design_notes.rst](doc/design_notes.rst) and the review of the plan in
