@@ -10,7 +10,7 @@ takes a 100 uA reference and sets the currents through replicas that track tempe
 mode lets a tester with one 6 GHz source estimate the gain from a single DC pin.
 
 The amplifier core (both stages with their feedback) is drawn, and every figure marked
-extracted comes from its extracted netlist, with the bias network, detector, multiplexer, level
+extracted (RC) comes from its extraction with wire resistance and capacitance, with the bias network, detector, multiplexer, level
 shifters and logic simulated from their schematics. Figures marked schematic depend on those
 blocks. Figures marked model come from the Python model in ``lna/model``, which cascades block
 simulations of the same corner. Every simulation is ngspice through ``signoff``.
@@ -190,9 +190,10 @@ Electrical characteristics
 
 The table holds every row of ``signoff/uwb_lna.toml``: the typical value, the least and greatest
 over the four corners with the corner that gave them, and the range over the fixed-seed mismatch
-samples where they were run. Source names the netlist behind each figure: extracted (the drawn
-core, the other blocks from their schematics), schematic (a figure set by the bias network,
-detector or multiplexer, simulated with the extracted core), model, or the logic's gate or
+samples where they were run. Source names the netlist behind each figure: extracted (RC) (the
+drawn core extracted with wire resistance and capacitance, the other blocks from their
+schematics), schematic (a figure set by the bias network, detector or multiplexer, simulated
+with the RC-extracted core), model, or the logic's gate or
 routed netlist.
 
 .. include:: datasheet_figures.rst
@@ -207,23 +208,36 @@ Figures from the block configurations and from runs outside CI:
      - Value
      - Run
    * - IIP3 at 6 GHz, two tones at 5.9 and 6.1 GHz, -30 dBm each
-     - -11.11 dBm at tt, -12.72 dBm at slow_cold (extracted)
-     - ``make iip3``, commit 0968cc7
+     - -11.13 dBm at tt, -12.71 dBm at slow_cold (extracted (RC))
+     - ``make iip3`` on the layout of commit 5b1e7dd
    * - S11 of the input stage alone
-     - -7.71 dB worst (slow_hot, extracted)
+     - -7.70 dB worst (slow_hot, extracted (RC))
      - ``signoff run signoff/lna_input_stage.toml`` in the same ``.ci/run``, SIGNOFF PASS
    * - S22 of the output stage alone
-     - -9.18 dB worst (slow_cold, extracted)
+     - -8.95 dB worst (slow_hot, extracted (RC))
      - ``signoff run signoff/lna_output_stage.toml`` in the same ``.ci/run``, SIGNOFF PASS
    * - Noise figure of the output stage alone from 50 ohm, greatest in band
-     - 7.50 dB at tt, 8.78 dB at slow_hot (extracted)
-     - ``signoff sim`` of ``stage2_noise``, commit 6310db7
+     - 7.55 dB at tt, 8.84 dB at slow_hot (extracted (RC)), against the plan's 4.5 dB; pending
+     - ``signoff sim`` of ``stage2_noise`` at the four corners, layout of commit 5b1e7dd
+   * - Series resistance of the input stage's connections: CIN to Q1's bases; Q1's emitters to
+       RE1; CE1 to the emitters and to RE1's foot; CF1 to RF1; any drawn VSS terminal to VSS
+     - 0.213, 0.136, 0.128, 0.269, 0.549 and 0.201 ohm against 1, 0.2, 1, 1, 1 and 0.5 ohm
+       (extracted (RC), beyond the resistor contact ends); resistor bulks 236 ohm through the
+       substrate
+     - ``paths`` bench of ``signoff/lna_input_stage.toml``, SIGNOFF PASS
+   * - Series resistance of the output stage's connections: CC12 to Q2's base; Q3's emitter to
+       RE3; CC2 to Q2's collector and to RE3's foot; CF2 to RF2; COUT to Q4's collector; any
+       drawn VSS terminal to VSS
+     - 0.332, 0.034, 0.286, 0.133, 0.635, 0.278 and 0.414 ohm against 1, 0.2, 1, 1, 1, 1 and
+       0.5 ohm (extracted (RC), beyond the resistor contact ends); resistor bulks 348 ohm through
+       the substrate
+     - ``paths`` bench of ``signoff/lna_output_stage.toml``, SIGNOFF PASS
 
 The IIP3 row misses its limit at tt, slow_cold and slow_hot and stands in ``signoff/pending``,
 with three attempts in ``doc/attempts/iip3.rst``. The crossings of the specification's ranges
 that no locked corner covers are in the design notes. One of them, slow HBTs with fast
-resistors and capacitors at 2.25 V and 85 C, gives 12.48 dB of S21 and also stands in
-``signoff/pending``.
+resistors and capacitors at 2.25 V and 85 C, gives 12.38 dB of S21 (``make crossings``, extracted
+(RC)) and also stands in ``signoff/pending``.
 
 Model
 -----
@@ -239,22 +253,24 @@ single-loop shunt-feedback equations of both stages (``lna/model/equations.py``)
 
 .. include:: datasheet_model.rst
 
-The model's noise figure at 6 GHz agrees with the whole IP's .noise on the extracted core to a
-few thousandths of a dB, because both see the same blocks. Its IIP3 reads 0.5 to 0.9 dB above
-the two-tone runs of the whole IP, since the single-tone fit leaves out part of the stages'
-memory at 6 GHz (see the design notes).
+The model's noise figure at 6 GHz agrees with the whole IP's .noise on the RC-extracted core to
+a few thousandths of a dB, because both see the same blocks. Its IIP3 reads 0.6 dB (tt) and
+1.0 dB (slow_cold) above the two-tone runs of the whole IP on the RC-extracted core (``make
+iip3``, layout of commit 5b1e7dd), since the single-tone fit leaves out part of the stages'
+memory at 6 GHz and is taken on the schematic (see the design notes). Holding the model to a
+two-tone is the next revision's work.
 
 Curves
 ------
 
 .. figure:: img/sparam.png
 
-   S21 (left) and S11 and S22 (right) at the four corners, extracted core. The grey band is 3.1
+   S21 (left) and S11 and S22 (right) at the four corners, RC-extracted core. The grey band is 3.1
    to 10.6 GHz.
 
 .. figure:: img/noise.png
 
-   Noise figure from 50 ohm at the four corners, the extracted transistors solid and the model
+   Noise figure from 50 ohm at the four corners, the RC-extracted core solid and the model
    dashed (left), and the model's noise figure at 6 GHz over the source resistance (right).
 
 .. figure:: img/iip3.png

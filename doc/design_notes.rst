@@ -575,21 +575,35 @@ Output stage alone from 50 ohm, after the redraw
   band (``signoff sim`` of stage2_noise at the four corners, RC extraction). The whole IP's NF
   is met, so the row stands in ``signoff/pending`` with its figures.
 
+Test-pin law's tracking at slow_hot grew with the redraw
+  With the core redrawn and the law calibrated again on it (``make calibrate``), the law's rms
+  error over the ten slow_hot samples is 0.32 dB against an S21 spread of 0.19 dB (0.18 against
+  0.19 dB at tt), where the capacitance-only run of d35513b gave 0.25 against 0.20 dB. The worst
+  sample reads 0.55 dB off, within the 1 dB row. The redraw moved RE1's drawn resistance and
+  with it the current-sense reading (15.1 against 14.7 mV at tt); the cause of the larger error
+  at slow_hot has not been analysed, and the row stands in ``signoff/pending``
+  (clean-clone ``.ci/run`` of f5c0a88).
+
 Open in this revision
-  The ``signoff run`` in the clean-clone ``.ci/run`` of commit d35513b (extracted core) meets
-  every locked row except iip3 at every corner, both block configurations end in SIGNOFF PASS,
-  and all four planted faults are caught. IIP3 from the model is -10.52 dBm at tt, -10.25 dBm
-  at slow_hot and -11.71 dBm at slow_cold, and -9.26 dBm (met) at fast_hot, with three attempts
-  in ``doc/attempts/iip3.rst``. The slow-HBT crossing with fast passives (12.48 dB of S21) and the
-  test-pin law's tracking at slow_hot (0.25 dB rms against a 0.20 dB spread) stay open, each
-  with three attempts under ``doc/attempts/``. The thinnest margins are S11 at slow_hot
-  (-7.70 dB against -7 dB) and S21 at slow_hot (13.66 dB against 13 dB). The output stage alone
-  has 7.5 dB of NF from 50 ohm at tt, against the plan's 4.5 dB. The multiplexer's block bench
-  now runs in CI with two settling rows, 92.5 ns worst against 100 ns at slow_cold.
+  The ``signoff run`` in the clean-clone ``.ci/run`` of commit f5c0a88 (RC extraction of the
+  redrawn core) meets every locked row except iip3, both block configurations end in SIGNOFF
+  PASS with every path row met, and all five planted faults are caught, the new
+  ``cin_via_default`` by ``nf_max``. IIP3 from the model is -10.52 dBm at tt, -10.25 dBm at
+  slow_hot and -11.71 dBm at slow_cold, and -9.26 dBm (met) at fast_hot, with three attempts in
+  ``doc/attempts/iip3.rst``. The slow-HBT crossing with fast passives (12.38 dB of S21, ``make
+  crossings``) and the test-pin law's tracking at slow_hot (0.32 dB rms against a 0.19 dB
+  spread) stay open. The output stage's own NF row (7.23 to 8.84 dB against 4.5 dB) is pending.
+  The thinnest margins are S11 at slow_hot (-7.70 dB against -7 dB), S21 at slow_hot (13.57 dB,
+  13.24 dB worst over ten samples, against 13 dB) and delta at fast_hot (0.958 against 1). The
+  multiplexer rows, now to 20 uV from the blocks' own sources, settle in 58.5 ns worst against
+  100 ns. Outside CI: ``make ground`` sets the application condition at 70 pH, and ``make
+  rc-high`` gives 13.07 dB of S21 at slow_hot with the kit's high-resistance vias.
 
 CPU time
-  The clean-clone ``.ci/run`` of commit d35513b took 24.4 minutes of wall time on eight cores
-  with nothing else running: 21.9 minutes of spec check, 1.9 minutes of fault checks and under a
-  minute for the build, pytest and the two block configurations, which run beside the whole-IP
-  run. Before the testmode and model changes above, the run of commit 7bd0567 took 37.4 minutes,
-  with 31.7 minutes of spec check and 5.3 minutes of fault checks.
+  The clean-clone ``.ci/run`` of commit f5c0a88 took 25.4 minutes of wall time on eight cores
+  with nothing else running, with 22.9 minutes of spec check and 1.9 minutes for the four
+  whole-IP faults (the fifth runs in the input stage's configuration, beside them). Every bench runs on the RC extraction: a testmode run at tt took 281 s on it
+  and 280 s on the capacitance-only extraction, run side by side (``signoff sim``), so no bench
+  was kept on the capacitance-only extraction. The run of d35513b, capacitance only, took
+  24.4 minutes; before the testmode and model changes above, the run of commit 7bd0567 took
+  37.4 minutes, with 31.7 minutes of spec check and 5.3 minutes of fault checks.
