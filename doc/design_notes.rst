@@ -575,6 +575,18 @@ Output stage alone from 50 ohm, after the redraw
   band (``signoff sim`` of stage2_noise at the four corners, RC extraction). The whole IP's NF
   is met, so the row stands in ``signoff/pending`` with its figures.
 
+Common ground inductance turns the IP unstable above 70 pH
+  ``make ground`` puts the same inductance in the IP's VSS and in its VCC, with the IP's own
+  decoupling only, and the 50 ohm ports and pads returned to the board's ground (RC extraction
+  of the redrawn core). Least K, greatest S11, S22 and magnitude of delta, each the worse of tt
+  and fast_hot: 3.08, -7.16 dB, -9.12 dB and 0.958 at 20 pH; 2.27, -8.25 dB, -9.97 dB and 0.958
+  at 50 pH; 0.42, -6.28 dB, -8.14 dB and 0.958 at 100 pH; -0.23, -1.41 dB, -3.13 dB and 2.04 at
+  200 pH. The same bench at 70 and 80 pH (``signoff sim benches/outside_ci.toml ground --at
+  lgnd=...``) gives K of 1.07 and 0.78 at fast_hot, so the datasheet states 70 pH as the
+  application condition. The output stage's signal current returns through the inductance that
+  the input is referred to; the design was not changed for it, and the differential version is
+  the answer. The flatness stretch goal is missed from 20 pH on (1.09 dB at tt).
+
 Test-pin law's tracking at slow_hot grew with the redraw
   With the core redrawn and the law calibrated again on it (``make calibrate``), the law's rms
   error over the ten slow_hot samples is 0.32 dB against an S21 spread of 0.19 dB (0.18 against
