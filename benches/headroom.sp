@@ -119,6 +119,7 @@ let vce_xout_xq4 = v(xdut.xip.xout.out) - v(xdut.xip.xout.c3)
 let vce_xdet_xqdet1 = v(xdut.xip.xdet.col_det) - v(xdut.xip.xdet.emit_det)
 let vce_xdet_xqref1 = v(xdut.xip.xdet.mirror) - v(xdut.xip.xdet.emit_ref)
 wrdata headroom_open.dat vce_xbias_xqa vce_xbias_xqb vce_xbias_xqr1 vce_xbias_xqdr1 vce_xbias_xqdr3 vce_xbias_xqh1 vce_xbias_xqd1 vce_xbias_xqd2 vce_xbias_xqr3 vce_xbias_xqr2 vce_xbias_xqdet vce_xin_xq1a vce_xin_xq1c vce_xout_xq2 vce_xout_xq3 vce_xout_xq4 vce_xdet_xqdet1 vce_xdet_xqref1
+
 * IREF off with the reference's 1 Mohm back: the header must take the supply off every npn13G2.
 * On the RC-extracted core this operating point failed at ff, 2.25 V and 85 C (make crossings);
 * 1 Tohm from every node to ground, set only for this last run, lets it converge beside the 1 Mohm

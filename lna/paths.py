@@ -157,7 +157,7 @@ def match_devices(schematic_body, extracted_body):
         key = signature(model, params, [net_of(node) for node in nodes])
         groups.setdefault(key, []).append(nodes)
         # a resistor's ends may come back in either order
-        if model in ("rppd", "rsil") and net_of(nodes[0]) != net_of(nodes[1]):
+        if model in RESISTORS and net_of(nodes[0]) != net_of(nodes[1]):
             turned = [nodes[1], nodes[0], nodes[2]]
             groups.setdefault(signature(model, params, [net_of(node) for node in turned]), []).append(turned)
     wanted, ends = {}, {}
@@ -247,8 +247,6 @@ def terminals(spec, ports, matched):
         return [names[spec.lower()]]
     instances, pin = spec.rsplit(".", 1)
     nodes = []
-    if pin not in {pin_ for pins in PINS.values() for pin_ in pins}:
-        raise DataError(f"no pin {pin}")
     for instance in instances.split("+"):
         if instance not in matched:
             raise DataError(f"no instance {instance} in the extraction")
@@ -260,22 +258,16 @@ def terminals(spec, ports, matched):
     return nodes
 
 
-def contact_end(node, matched, ends):
-    """The kit's contact-end resistance of the resistor terminal on node, else 0."""
-    for name, nodes in matched.items():
-        if name in ends and node in nodes[:2]:
-            return ends[name]
-    return 0.0
-
-
-def worst(resistors, starts, finishes, matched=None, ends=None):
+def worst(resistors, starts, finishes, contact_ends=None):
     """Greatest resistance from any start to any end beyond resistor contact ends, as
-    (beyond the ends, as extracted, start, end)."""
+    (beyond the ends, as extracted, start, end); contact_ends maps a resistor terminal's node to
+    the kit's end resistance there."""
+    contact_ends = contact_ends or {}
     found = []
     for a in starts:
         for b in finishes:
             total = effective_resistance(resistors, a, b)
-            contacts = sum(contact_end(node, matched or {}, ends or {}) for node in (a, b))
+            contacts = contact_ends.get(a, 0.0) + contact_ends.get(b, 0.0)
             if total < contacts:
                 raise DataError(f"{a} to {b}: {total:.4g} ohm extracted, less than the "
                                 f"{contacts:.4g} ohm of the resistor's own contact ends")
@@ -301,14 +293,15 @@ def measure(cell, extracted_text, schematic_text, paths=None):
     ports, body = subcircuit(extracted_text, cell)
     _, schematic_body = subcircuit(schematic_text, cell)
     matched, ends = match_devices(schematic_body, body)
+    contact_ends = {node: ends[name] for name, nodes in matched.items() if name in ends for node in nodes[:2]}
     resistors = wires(body)
     figures, pairs = {}, {}
     for name, (start, end) in paths.items():
         starts, finishes = terminals(start, ports, matched), terminals(end, ports, matched)
         check_extracted(resistors, matched, starts + finishes)
         figure = f"path_{name}_ohm"
-        figures[figure], total, *pairs[figure] = worst(resistors, starts, finishes, matched, ends)
-        if any(contact_end(node, matched, ends) for node in pairs[figure]):
+        figures[figure], total, *pairs[figure] = worst(resistors, starts, finishes, contact_ends)
+        if any(node in contact_ends for node in pairs[figure]):
             figures[f"path_{name}_total_ohm"] = total
     vss_port = terminals("VSS", ports, matched)
     drawn, bulk = [], []
@@ -318,7 +311,7 @@ def measure(cell, extracted_text, schematic_text, paths=None):
                 (bulk if name in ends and pin == 2 else drawn).append(node)
     if not drawn:
         raise DataError("no device terminal on VSS")
-    figures["vss_max_ohm"], _, *pairs["vss_max_ohm"] = worst(resistors, drawn, vss_port, matched, ends)
+    figures["vss_max_ohm"], _, *pairs["vss_max_ohm"] = worst(resistors, drawn, vss_port, contact_ends)
     if bulk:
         figures["vss_bulk_max_ohm"], _, *pairs["vss_bulk_max_ohm"] = worst(resistors, bulk, vss_port)
     return figures, pairs
