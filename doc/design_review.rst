@@ -162,12 +162,14 @@ item stands in ``signoff/pending``.
      - The extraction was capacitance only, and every RF connection of the drawn core ran through
        a via stack at the kit's defaults (2 x 2 cuts on Via1 to Via4 and one TopVia1 cut, about
        11 ohm). Extracted with resistance, S21 fell to 10.51 dB at tt and 9.99 dB at slow_hot and
-       NF rose to 6.29 dB at slow_hot.
+       NF rose to 6.29 dB at slow_hot (the review's ``signoff sim`` of sparam and noise on the RC
+       extraction of commit 59c5f45).
      - serious
      - Both stages drawn again around via arrays that fill each overlap, TopVia1 arrays under the
        MIM straps, short wide emitter and ground straps. Both core cells are extracted with
        resistance (``parasitics = "rc"``) for every bench. Extracted with resistance the core
-       gives 13.57 dB of S21 and 4.46 dB of NF at slow_hot (see the design notes).
+       gives 13.57 dB of S21 and 4.46 dB of NF at slow_hot (clean-clone ``.ci/run`` of commit
+       f5c0a88, extracted (RC)).
      - Every S-parameter, noise, stability and model row and ``s21_min_mismatch_slow_hot`` on
        the RC extraction at every corner in CI; the path rows of both block configurations
        (``paths`` bench, ``lna.paths``, tests in ``tests/test_paths.py``); the planted fault
@@ -175,8 +177,8 @@ item stands in ``signoff/pending``.
        every corner, which stands in ``signoff/pending`` as a tool row, with ``make rc-high`` in
        its place.
    * - R10
-     - Parts of VSS were joined only through the substrate, 0.2 to 25 Mohm apart, and LVS passed
-       because ptap1 counts as a wire.
+     - Parts of VSS were joined only through the substrate, 0.2 to 25 Mohm apart (the review's RC
+       extraction of commit 59c5f45), and LVS passed because ptap1 counts as a wire.
      - serious
      - One metal VSS in each stage that every ptap1, resistor foot, bypass plate and bottom plate
        reaches.
@@ -199,8 +201,9 @@ item stands in ``signoff/pending``.
        and RISO with RE1 and CE1 behind it.
      - ``mux_settle_detector`` and ``mux_settle_isense`` (``test_mux`` bench, at most 100 ns).
    * - R13
-     - IIP3 at slow_cold comes with Q3's base-collector junction 0.35 V forward, and the model
-       reads above the two-tone of the same circuit.
+     - IIP3 at slow_cold comes with Q3's base-collector junction 0.35 V forward (the review's run
+       on commit 59c5f45; 0.43 V in ``signoff sim`` of headroom at slow_cold and 2.25 V on the
+       redrawn core, extracted (RC)), and the model reads above the two-tone of the same circuit.
      - moderate
      - The headroom bench prints Q3's base-collector voltage (``vbc_q3_max_v``). Keeping Q3 out of
        soft saturation and mending the model's IIP3 belong to the next issue.
