@@ -616,6 +616,9 @@ CPU time
   with nothing else running, with 22.9 minutes of spec check and 1.9 minutes for the four
   whole-IP faults (the fifth runs in the input stage's configuration, beside them). Every bench runs on the RC extraction: a testmode run at tt took 281 s on it
   and 280 s on the capacitance-only extraction, run side by side (``signoff sim``), so no bench
-  was kept on the capacitance-only extraction. The run of d35513b, capacitance only, took
+  was kept on the capacitance-only extraction. The clean-clone ``.ci/run`` of commit a19df66,
+  whose code differs only in a tidier ``lna.paths`` and gives every figure the same to the
+  printed digit, took 27.4 minutes (25.0 minutes of spec check). The run of d35513b,
+  capacitance only, took
   24.4 minutes; before the testmode and model changes above, the run of commit 7bd0567 took
   37.4 minutes, with 31.7 minutes of spec check and 5.3 minutes of fault checks.
