@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 from numpy.polynomial import Polynomial as Series
 
-from lna.model.nonlinear import (FREQUENCY, STOP, Polynomial, Response, available_dbm, cascade, fit, main,
-                                 measure, output_impedance, render)
+from lna.model.nonlinear import (FREQUENCY, STOP, TONE_EMF, Polynomial, Response, available_dbm, cascade,
+                                 common_period, fit, main, measure, output_impedance, render)
+from lna.twotone import intercept
 from lna.spice_data import DataError
 from tests.conftest import write_wrdata_file
 
@@ -13,12 +14,24 @@ INPUT = Polynomial(a1=-2.7, a2=-8.0, a3=20.0)
 OUTPUT = Polynomial(a1=-1.0, a2=-0.5, a3=2.8)
 
 
+FIFTH_INPUT = Polynomial(a1=-2.7, a2=-8.0, a3=20.0, a4=-240.0, a5=-2400.0)
+FIFTH_OUTPUT = Polynomial(a1=-1.0, a2=-0.5, a3=2.8, a4=-8.6, a5=39.0)
+
+
 def composed(first, second):
-    """second(first(x)) by series arithmetic, up to x^3."""
-    inner = Series([0, first.a1, first.a2, first.a3])
-    outer = second.a1 * inner + second.a2 * inner ** 2 + second.a3 * inner ** 3
-    c1, c2, c3 = outer.coef[1:4]
-    return c1, c2, c3
+    """second(first(x)) by series arithmetic, up to x^5."""
+    inner = Series([0, first.a1, first.a2, first.a3, first.a4, first.a5])
+    outer = sum(coefficient * inner ** power
+                for power, coefficient in enumerate([0, second.a1, second.a2, second.a3, second.a4, second.a5]))
+    return tuple(outer.coef[1:6])
+
+
+def twotone_transient(polynomial, emf, low=5.9e9, high=6.1e9):
+    """Two tones through the polynomial, sampled over 10 ns as lna.twotone reads a bench."""
+    time = np.linspace(0, 10e-9, 20001)
+    source = emf * (np.cos(2 * np.pi * low * time) + np.cos(2 * np.pi * high * time))
+    output = sum(coefficient * source ** power for power, coefficient in enumerate(polynomial.coefficients()))
+    return time, source, output
 
 
 def test_intercept_of_a_known_polynomial():
@@ -31,10 +44,40 @@ def test_intercept_of_a_known_polynomial():
         Polynomial(1.0, 0.0, 0.0).intercept()
 
 
-@pytest.mark.parametrize("first, second", [(INPUT, OUTPUT), (OUTPUT, INPUT)])
+@pytest.mark.parametrize("first, second", [(INPUT, OUTPUT), (OUTPUT, INPUT), (FIFTH_INPUT, FIFTH_OUTPUT),
+                                           (FIFTH_OUTPUT, FIFTH_INPUT)])
 def test_cascade_matches_series_composition(first, second):
     whole = cascade(first, second)
-    assert (whole.a1, whole.a2, whole.a3) == pytest.approx(composed(first, second))
+    assert (whole.a1, whole.a2, whole.a3, whole.a4, whole.a5) == pytest.approx(composed(first, second))
+
+
+@pytest.mark.parametrize("polynomial", [INPUT, FIFTH_INPUT, cascade(FIFTH_INPUT, FIFTH_OUTPUT)])
+@pytest.mark.parametrize("emf", [0.002, TONE_EMF, 0.04])
+def test_twotone_intercept_matches_a_measured_two_tone(polynomial, emf):
+    # the closed form against lna.twotone's own measurement of the same polynomial
+    measured = intercept(*twotone_transient(polynomial, emf))
+    assert available_dbm(polynomial.twotone_intercept(emf)) == pytest.approx(measured["iip3_dbm"], abs=1e-3)
+
+
+def test_twotone_intercept_falls_with_level_under_a_fifth_order_term():
+    # with a5 of the same sign as a3 the products grow faster than the cube, so a -30 dBm test
+    # reads below the small-signal intercept, and without a5 the two agree at a low level
+    whole = cascade(FIFTH_INPUT, FIFTH_OUTPUT)
+    assert whole.a5 * whole.a3 > 0
+    small = available_dbm(whole.intercept())
+    assert available_dbm(whole.twotone_intercept(1e-5)) == pytest.approx(small, abs=1e-4)
+    assert available_dbm(whole.twotone_intercept(TONE_EMF)) < small - 0.3
+    assert available_dbm(INPUT.twotone_intercept(1e-5)) == pytest.approx(available_dbm(INPUT.intercept()), abs=1e-6)
+    with pytest.raises(DataError):
+        Polynomial(1.0, 2.0, 0.0).twotone_intercept(TONE_EMF)
+
+
+def test_common_period_of_the_tones_and_products():
+    assert common_period(5.9e9, 6.1e9, 5.7e9, 6.3e9) == pytest.approx(10e-9)
+    assert common_period(5.5e9, 6.5e9, 4.5e9, 7.5e9) == pytest.approx(2e-9)
+    assert common_period(5.99e9, 6.01e9, 5.97e9, 6.03e9) == pytest.approx(100e-9)
+    with pytest.raises(DataError):
+        common_period(6e9, 0.0)
 
 
 def test_cascade_intercepts_in_both_orders():
@@ -80,6 +123,7 @@ def test_fit_recovers_known_coefficients(tmp_path, polynomial, frequency):
     assert found.a1 == pytest.approx(polynomial.a1, rel=1e-4)
     assert found.a2 == pytest.approx(polynomial.a2, rel=1e-3)
     assert found.a3 == pytest.approx(polynomial.a3, rel=1e-3)
+    assert found.a5 == pytest.approx(-300.0, rel=2e-2)
 
 
 def test_fit_refuses_too_few_or_repeated_levels():
@@ -138,4 +182,11 @@ def test_the_bench_fails_outside_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert main([]) == 1
+    assert main(["agreement"]) == 1
+    assert main(["twotone"]) == 2
+
+
+def test_the_core_twotone_deck_needs_every_field():
+    with pytest.raises(DataError):
+        render("core_twotone.sp", "header.spice", "cells.spice", "", LOW="5.9e+09", HIGH="6.1e+09", EMF="0.02")
     assert main(["sweeps"]) == 2

@@ -21,6 +21,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -29,7 +30,7 @@ import numpy as np
 from lna.model.spice import SimulationError, corner_files, run_deck
 from lna.spice_data import DataError, decimal, read_wrdata
 from lna.tone import tone
-from lna.twotone import dbm
+from lna.twotone import HIGH_HZ, LOW_HZ, dbm, intercept
 
 ROOT = Path(__file__).resolve().parents[2]
 DECKS = ROOT / "benches" / "model"
@@ -42,6 +43,14 @@ WINDOW = 0.5e-9
 STOP = 2.5e-9
 TRANSIENT = f"tran 1p {STOP * 1e9:g}n 0 2p"
 TRACES = ("v(src)", "v(mid)", "v(p2)")
+
+# The two-tone test's level, 20 mV of EMF a tone behind 50 ohm (-30 dBm available)
+TONE_EMF = 0.02
+
+# The core's two-tone settles for 2 ns, then one 10 ns window holds whole periods of both tones and
+# both products. At tt 8 ns of settling or a 1 ps step moved IIP3 by under 0.03 dB.
+TWOTONE_SETTLE = 2e-9
+TWOTONE_STEP = 4e-12
 
 # EMF amplitudes (V), lowest first. The lowest level anchors a1, since the slow settling then
 # cancels in the ratio, and the others stay near the two-tone test's levels (20 mV EMF a tone,
@@ -58,6 +67,11 @@ class Polynomial:
     a1: float
     a2: float
     a3: float
+    a4: float = 0.0
+    a5: float = 0.0
+
+    def coefficients(self):
+        return (0.0, self.a1, self.a2, self.a3, self.a4, self.a5)
 
     def intercept(self):
         """Input amplitude at which the third-order term meets the linear one."""
@@ -65,16 +79,27 @@ class Polynomial:
             raise DataError("no third-order term, so no intercept")
         return math.sqrt(4 / 3 * abs(self.a1 / self.a3))
 
+    def twotone_intercept(self, amplitude):
+        """The intercept that two tones of this amplitude each would read.
+
+        With x = A (cos w1 t + cos w2 t), the tone at w1 is a1 A + 9/4 a3 A^3 + 25/4 a5 A^5 and the
+        product at 2 w1 - w2 is 3/4 a3 A^3 + 25/8 a5 A^5. Even orders add nothing to either.
+        """
+        fundamental = self.a1 * amplitude + 9 / 4 * self.a3 * amplitude ** 3 + 25 / 4 * self.a5 * amplitude ** 5
+        product = 3 / 4 * self.a3 * amplitude ** 3 + 25 / 8 * self.a5 * amplitude ** 5
+        if amplitude <= 0 or product == 0:
+            raise DataError(f"no third-order product at {amplitude:g} V, so no intercept")
+        return amplitude * math.sqrt(abs(fundamental / product))
+
     def gain_db(self):
         return 20 * math.log10(abs(self.a1))
 
 
 def cascade(first, second):
-    """The memoryless cascade second(first(x)), up to the third order."""
-    return Polynomial(a1=first.a1 * second.a1,
-                      a2=first.a2 * second.a1 + first.a1 ** 2 * second.a2,
-                      a3=first.a3 * second.a1 + 2 * first.a1 * first.a2 * second.a2
-                      + first.a1 ** 3 * second.a3)
+    """The memoryless cascade second(first(x)), up to the fifth order."""
+    inner = np.polynomial.Polynomial(first.coefficients())
+    outer = sum(coefficient * inner ** power for power, coefficient in enumerate(second.coefficients()))
+    return Polynomial(*np.pad(outer.coef, (0, 6))[1:6])
 
 
 def available_dbm(emf):
@@ -117,9 +142,8 @@ def measure(path, input_name, output_name, frequency=FREQUENCY, stop=STOP):
 def fit(responses):
     """Polynomial from responses at three or more rising levels.
 
-    a1 and a3 come from the fundamental against level, Y1/X1 = a1 + 3/4 a3 A^2 + 5/8 a5 A^4,
-    where a5 only absorbs the fifth order. a2 comes from the second harmonic,
-    2 Y2 / X1^2 = a2 + a4 A^2.
+    a1, a3 and a5 come from the fundamental against level, Y1/X1 = a1 + 3/4 a3 A^2 + 5/8 a5 A^4,
+    and a2 and a4 from the second harmonic, 2 Y2 / X1^2 = a2 + a4 A^2.
     """
     if len(responses) < 3:
         raise DataError(f"{len(responses)} levels, the fit needs at least 3")
@@ -138,12 +162,12 @@ def fit(responses):
     second_in_phase = np.real(second * np.exp(-2j * lag))
 
     terms = np.vstack([np.ones_like(amplitude), 0.75 * amplitude ** 2, 0.625 * amplitude ** 4]).T
-    (linear, third, _), *_ = np.linalg.lstsq(terms, in_phase, rcond=None)
+    (linear, third, fifth), *_ = np.linalg.lstsq(terms, in_phase, rcond=None)
     # the harmonic is weighted by its own size, so the lowest level barely counts
     weight = amplitude ** 2
     terms = np.vstack([weight, weight * amplitude ** 2]).T
-    (square, _), *_ = np.linalg.lstsq(terms, weight * second_in_phase, rcond=None)
-    return Polynomial(sign * linear, float(square), sign * third)
+    (square, fourth), *_ = np.linalg.lstsq(terms, weight * second_in_phase, rcond=None)
+    return Polynomial(sign * linear, float(square), sign * third, float(fourth), sign * fifth)
 
 
 def render(template, header, netlist, tones, frequency=FREQUENCY, **fields):
@@ -225,24 +249,54 @@ def iip3_figures(directory, header, netlist, frequency=FREQUENCY):
     whole = cascade(first, second)
     if whole.a3 / whole.a1 > 0:
         print(f"note: the cascade expands (c3/c1 = {whole.a3 / whole.a1:.4g})", file=sys.stderr)
+    mid_emf = TONE_EMF * abs(first.a1)
     return {
-        "iip3_dbm": available_dbm(whole.intercept()),
+        "iip3_dbm": available_dbm(whole.twotone_intercept(TONE_EMF)),
         "gain_db": 20 * math.log10(2 * abs(whole.a1)),
+        # the third-order term alone, as two tones far below the test's level would read it
+        "iip3_small_signal_dbm": available_dbm(whole.intercept()),
         # the same runs fitted from the source to RFOUT in one step
-        "direct_iip3_dbm": available_dbm(direct.intercept()),
+        "direct_iip3_dbm": available_dbm(direct.twotone_intercept(TONE_EMF)),
         "second_order_share": 2 * first.a1 * first.a2 * second.a2 / whole.a3,
-        "input_stage_iip3_dbm": available_dbm(first.intercept()),
+        "input_stage_iip3_dbm": available_dbm(first.twotone_intercept(TONE_EMF)),
         "input_stage_gain_db": first.gain_db(),
         # referred to the IP's input through the input stage's gain
-        "output_stage_iip3_dbm": available_dbm(second.intercept() / abs(first.a1)),
+        "output_stage_iip3_dbm": available_dbm(second.twotone_intercept(mid_emf) / abs(first.a1)),
         "output_stage_gain_db": second.gain_db(),
         "input_stage_a2": first.a2,
         "input_stage_a3": first.a3,
+        "input_stage_a5": first.a5,
         "output_stage_a2": second.a2,
         "output_stage_a3": second.a3,
+        "output_stage_a5": second.a5,
         "mid_source_ohm": impedance.real,
         "mid_source_reactance_ohm": impedance.imag,
     }
+
+
+def common_period(*frequencies):
+    """Shortest window that holds whole periods of every frequency (whole hertz)."""
+    rates = [round(frequency) for frequency in frequencies]
+    if any(rate <= 0 for rate in rates):
+        raise DataError(f"frequencies {frequencies} must be positive")
+    return 1 / math.gcd(*rates)
+
+
+def twotone_figures(directory, header, netlist, low=LOW_HZ, high=HIGH_HZ, emf=TONE_EMF, settle=TWOTONE_SETTLE,
+                    step=TWOTONE_STEP):
+    """IIP3 of the core from a two-tone transient, as lna/twotone.py measures the whole IP."""
+    directory = Path(directory)
+    (directory / "core_twotone.dat").unlink(missing_ok=True)
+    window = common_period(low, high, 2 * low - high, 2 * high - low)
+    stop = settle + window
+    # ngspice's first saved point falls just after tstart, so saving starts a step early
+    text = render("core_twotone.sp", header, netlist, "", LOW=f"{low:g}", HIGH=f"{high:g}", EMF=f"{emf:g}",
+                  STEP=f"{step:g}", START=f"{settle - step:g}", STOP=f"{stop:g}")
+    run_deck(text, directory, "core_twotone")
+    data = read_wrdata(directory / "core_twotone.dat", ["v(src1)", "v(p2)"], scale="time")
+    if data.scale[-1] < stop * (1 - 1e-9):
+        raise DataError(f"core_twotone.dat ends at {data.scale[-1]:.4g} s, short of {stop:.4g} s")
+    return intercept(data.scale, data["v(src1)"], data["v(p2)"], low, high, window)
 
 
 def sweep_figures(directory, header, netlist, frequencies=SWEEP):
@@ -256,17 +310,37 @@ def sweep_figures(directory, header, netlist, frequencies=SWEEP):
     return figures
 
 
+def agreement_figures(directory, header, netlist):
+    """The model's IIP3 beside the core's two-tone of the same corner."""
+    # the two-tone needs nothing from the tone runs, so it goes beside them
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        model_runs = pool.submit(iip3_figures, directory, header, netlist)
+        twotone_run = pool.submit(twotone_figures, directory, header, netlist)
+        model = model_runs.result()
+        twotone = twotone_run.result()
+    return {
+        "iip3_difference_db": abs(model["iip3_dbm"] - twotone["iip3_dbm"]),
+        "model_iip3_dbm": model["iip3_dbm"],
+        "twotone_iip3_dbm": twotone["iip3_dbm"],
+        "model_gain_db": model["gain_db"],
+        "twotone_gain_db": twotone["gain_db"],
+        "model_iip3_small_signal_dbm": model["iip3_small_signal_dbm"],
+    }
+
+
 def main(arguments):
-    if arguments not in ([], ["sweep"]):
-        print("usage: python3 -m lna.model.nonlinear [sweep]", file=sys.stderr)
+    if arguments not in ([], ["sweep"], ["agreement"]):
+        print("usage: python3 -m lna.model.nonlinear [sweep | agreement]", file=sys.stderr)
         return 2
     try:
         header, netlist = corner_files()
         if not os.environ.get("SIGNOFF_DIR"):
             raise SimulationError("$SIGNOFF_DIR is not set; run the model through signoff")
         directory = Path(os.environ["SIGNOFF_DIR"])
-        if arguments:
+        if arguments == ["sweep"]:
             figures = sweep_figures(directory, header, netlist)
+        elif arguments == ["agreement"]:
+            figures = agreement_figures(directory, header, netlist)
         else:
             figures = iip3_figures(directory, header, netlist)
     except (DataError, SimulationError) as error:
