@@ -62,6 +62,69 @@ slow_cold), and its split by stage puts the input stage at -3.95 dBm and the out
 second-order products of the two stages. The best figure at a failing corner is -10.25 dBm at
 slow_hot.
 
+The model against a two-tone of the core
+----------------------------------------
+
+The ``model_twotone`` bench runs the model's tone fits and a two-tone of the core side by side
+at one corner (``benches/model/core_twotone.sp``: bias, both stages as extracted with RC, idle
+detector and open multiplexer, the whole IP's tones, pads and measurement). Its row
+``model_iip3_agreement`` holds the two within 0.5 dB at tt. The core's two-tone gives the whole
+IP's figure within 0.02 dB (-11.11 against -11.13 dBm at tt, -12.70 against -12.71 dBm at
+slow_cold) and takes about 40 s a corner with the model beside it.
+
+Before the change below, the model's IIP3 was the third-order term of the cascade alone, and it
+read high against the two-tone by 0.59 dB at tt, 1.00 dB at slow_cold and 0.30 dB at fast_hot.
+The experiments on the core deck at tt (RC extraction unless a line says otherwise, 4 ps step,
+tones and settling changed through ``twotone_figures``, working tree of commit 3c67d4c) are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - IIP3 (dBm)
+     - Gain (dB)
+   * - 5.9 and 6.1 GHz, -30 dBm a tone
+     - -11.11
+     - 14.25
+   * - the same, -35 dBm a tone
+     - -10.63
+     - 14.46
+   * - the same, -40 dBm a tone
+     - -10.48
+     - 14.52
+   * - 5.99 and 6.01 GHz (20 MHz apart), -30 dBm
+     - -10.87
+     - 14.28
+   * - 5.5 and 6.5 GHz (1 GHz apart), -30 dBm
+     - -11.06
+     - 14.23
+   * - 5.9 and 6.1 GHz, 8 ns of settling in place of 2 ns, 2 ps step
+     - -11.10
+     - 14.26
+   * - both core stages as drawn in the schematic
+     - -11.04
+     - 14.51
+
+The intercept falls by 0.63 dB from -40 to -30 dBm a tone, three times as much from -35 to -30 as
+from -40 to -35, so a fifth-order term is at work at the test's level. That is most of the gap.
+The model now fits a5 (and a4) from its three levels, cascades the stages to the fifth order and
+reads the intercept that two tones of 20 mV EMF each would give. For the same runs it predicts
+-10.60, -10.78 and -11.31 dBm at -40, -35 and -30 dBm a tone. With the change the model reads
+-11.31 dBm against -11.11 dBm at tt, -12.88 against -12.70 dBm at slow_cold and -9.73 against
+-9.56 dBm at fast_hot (``signoff sim signoff/uwb_lna.toml model_twotone --corner CORNER``,
+commit 3c67d4c), so it now sits 0.17 to 0.20 dB low.
+
+The spacing shows the interstage. Below about 40 MHz CC12 and RB2 block the beat between the
+tones, and the two-tone reads 0.24 dB higher at 20 MHz spacing. At 200 MHz the beat passes, as
+the cascade assumes. The one-step fit from the source to RFOUT sees the interstage's route at DC,
+where it is blocked, and gives -10.87 dBm, the figure of the 20 MHz two-tone. The remaining
+0.2 dB lies in the input stage. Measured at MID, the two-tone of the schematic core gives -2.75
+dBm, and the input stage's polynomial -3.14 dBm. The single tone sees the stage's own
+second-order routes at DC, and only partly settled after 2.5 ns, where the two-tone sees them at
+200 MHz. We have not split those routes further. Longer single-tone runs move the model up
+(-11.31, -11.25 and -11.19 dBm with the window ending at 2.5, 4 and 6 ns, still not settled),
+but a settled DC route is no closer to the beat than a partly settled one, so we kept 2.5 ns.
+
 Why the row is out of reach here
 --------------------------------
 

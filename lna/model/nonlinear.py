@@ -1,20 +1,25 @@
 """Third-order intercept of the core from single-tone transients of each stage.
 
-Each stage is driven at 6 GHz at a few levels on the schematic, with the loading it sees in the
-IP, and fitted with a memoryless polynomial y = a1 x + a2 x^2 + a3 x^3 from its input voltage x
-to its output voltage y. The input stage's x is the EMF of the 50 ohm source and its y is MID;
-the output stage's x is MID and its y is RFOUT. The two polynomials are cascaded, and IIP3 is
-the level at which the cascade's third-order term would equal its linear term, referred to the
-available power of the source as in lna/twotone.py (each tone from half its EMF).
+Each stage is driven at 6 GHz at three levels on the schematic, with the loading it sees in the
+IP, and fitted with a memoryless polynomial y = a1 x + ... + a5 x^5 from its input voltage x to its
+output voltage y. The input stage's x is the EMF of the 50 ohm source and its y is MID; the output
+stage's x is MID and its y is RFOUT. The two polynomials are cascaded to the fifth order, and IIP3
+is what the two-tone test (20 mV of EMF a tone, -30 dBm available, as in lna/twotone.py) would read
+from the cascade: the input level plus half the distance from a tone to its third-order product.
 
-The memoryless model is an approximation at 6 GHz. Each stage lags its ideal inverting phase by
-10 to 20 degrees there, and the second harmonic departs from twice that lag by up to 30 degrees.
+At that level the products grow faster than the cube. The core's two-tone reads 0.6 dB lower at
+-30 dBm a tone than at -40 dBm, so the third-order term alone read high. We print it as
+iip3_small_signal_dbm.
+
+The memoryless model remains an approximation at 6 GHz. Each stage lags its ideal inverting phase
+by 10 to 20 degrees there, and the second harmonic departs from twice that lag by up to 30 degrees.
 We take each coefficient as its part in phase with a polynomial behind a pure delay (the delay
-comes from the small-signal phase), so AM-to-PM conversion and the harmonic's own phase are
-left out. The cascade also lets the input stage's second-order output reach the output stage at
-DC and at 2f alike. In the IP the coupling capacitor CC12 blocks the DC route, and the two-tone
-test's 200 MHz beat nearly so, which makes the term 2 a1 a2 b2 an upper estimate (the DC route
-carries two thirds of it).
+comes from the small-signal phase), so AM-to-PM conversion and the harmonic's own phase are left
+out. The cascade lets the input stage's second-order output reach the output stage at every
+frequency with the a2 of the second harmonic. In the IP, CC12 and RB2 block it below about
+40 MHz, which the test's 200 MHz beat clears. Inside each stage the single tone sees its
+second-order routes at DC, partly settled after 2.5 ns, where the two-tone sees them at the beat.
+a5 comes from three levels, so it also absorbs the higher odd orders.
 """
 
 import math
