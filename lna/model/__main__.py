@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from lna import noise as noise_data
-from lna.model import blocks, cascade, nonlinear
+from lna.model import blocks, cascade, input_equations, nonlinear
 from lna.model.spice import corner_files
 from lna.sparam import s_db
 from lna.spice_data import DataError, decimal
@@ -68,6 +68,15 @@ def measure(directory, header, netlist):
     log("collector currents, block fixture against the whole IP: "
         + ", ".join(f"{name} {value:+.4f} %" for name, value in bias.items()))
 
+    # the input stage from the design equations, beside the extracted stage
+    frequency, s = blocks.block_s(directory, "input")
+    equation, prediction = input_equations.figures(directory, netlist, frequency, s, parts.input_noise,
+                                                   points=blocks.POINTS)
+    log(f"input stage equations at {input_equations.SPOT / 1e9:g} GHz: gm {prediction['gm'] * 1e3:.1f} mS, "
+        f"rb {prediction['rb']:.2f} ohm, re {prediction['re']:.2f} ohm, beta {prediction['beta']:.0f}, "
+        f"Yb {prediction['device_admittance'] * 1e3:.3f} mS, ZF {prediction['feedback']:.1f} ohm, "
+        f"ZL {prediction['load']:.1f} ohm, Zin {prediction['zin']:.2f} ohm")
+
     figures = dict(model)
     figures.update({
         "s21_ip_6ghz_db": whole["s21_6ghz_db"],
@@ -79,6 +88,7 @@ def measure(directory, header, netlist):
         "bias_error_pct": max(abs(value) for value in bias.values()),
         "block_leakage_db": blocks.leakage_db(directory),
     })
+    figures.update(equation)
 
     # polynomial nonlinearity from the block transients
     if set(tones) & set(figures):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from lna import noise as noise_data
-from lna.model import cascade
+from lna.model import cascade, input_equations
 from lna.model.noise_parameters import fit
 from lna.model.spice import run_deck
 from lna.sparam import PortOrderError, incident_wave, s_matrix
@@ -160,6 +160,7 @@ def block_decks(header, netlist):
         "",
     ]
     start = [".control", "set wr_vecnames", "set wr_singlescale", ""]
+    equation_elements, equation_probes = input_equations.deck_parts(netlist)
 
     probes = _probe(*[f"{port}_p" for port in PORTS], *[f"{port}_src" for port in PORTS])
     sparameters = start + ["* S-parameter runs, the first also giving the bias"]
@@ -167,7 +168,7 @@ def block_decks(header, netlist):
         sparameters += [f"alter v{port} acmag=2" for port in ports]
         sparameters += [f"ac {SWEEP}", f"wrdata ac_{ports[0]}.dat {probes}"]
         if ports == AC_RUNS[0]:
-            sparameters += bias_probe("xdut", "bias_blocks.dat")
+            sparameters += bias_probe("xdut", "bias_blocks.dat") + equation_probes
         sparameters += [f"alter v{port} acmag=0" for port in ports]
     sparameters += ["", "* noise at each source, output into the block's own port 2",
                     *noise_runs("input", *BLOCK_PORTS["input"]), ".endc", ".end"]
@@ -180,7 +181,7 @@ def block_decks(header, netlist):
 
     title = "* Model block runs: both stages and the idle detector, cut from the IP at MID and RFOUT"
     preamble = _preamble(title, header, netlist)
-    return {"blocks": preamble + "\n".join(fixture + sparameters) + "\n",
+    return {"blocks": preamble + "\n".join(fixture + equation_elements + [""] + sparameters) + "\n",
             "blocks_noise": preamble + "\n".join(fixture + noise) + "\n"}
 
 
@@ -217,7 +218,7 @@ def outputs():
     """Every file that the three decks write."""
     names = [f"ac_{ports[0]}.dat" for ports in AC_RUNS] + ["bias_blocks.dat", "noise_detector.dat"]
     names += [f"noise_{block}_{index}.dat" for block in BLOCK_PORTS for index in range(len(SOURCES))]
-    return names + ["bias_ip.dat", "ip_port1.dat", "ip_noise.dat"]
+    return names + ["bias_ip.dat", "ip_port1.dat", "ip_noise.dat", *input_equations.OUTPUTS]
 
 
 def run(directory, header, netlist):

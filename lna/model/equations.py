@@ -105,20 +105,24 @@ def noise_emf(gm, feedback, load, source, device_admittance=0):
 
 
 def noise_factor(gm, feedback, load, source, en2, in2, correlation=0, device_admittance=0,
-                 temperature=T0):
+                 temperature=T0, load_noise=None):
     """IEEE noise factor of the stage from a source at 290 K.
 
     en2 and in2 are the transistor's input noise densities (V^2/Hz, A^2/Hz) and correlation the
     cross density <en in*>. The feedback and load are passive branches at `temperature`, so each
     makes a noise current of 4kT Re(1/Z) (an RF with its series capacitor makes 4kT RF / |ZF|^2).
+    A load that is partly noiseless, such as a bench's port, gives its own noise current PSD
+    (A^2/Hz) as load_noise.
     """
     to_en, to_in, to_feedback, to_load = noise_emf(gm, feedback, load, source, device_admittance)
     thermal = 4 * BOLTZMANN * temperature
+    if load_noise is None:
+        load_noise = thermal * np.real(1 / np.asarray(load, dtype=complex))
 
     power = (np.abs(to_en) ** 2 * en2 + np.abs(to_in) ** 2 * in2
              + 2 * np.real(to_en * np.conj(to_in) * correlation)
              + np.abs(to_feedback) ** 2 * thermal * np.real(1 / np.asarray(feedback, dtype=complex))
-             + np.abs(to_load) ** 2 * thermal * np.real(1 / np.asarray(load, dtype=complex)))
+             + np.abs(to_load) ** 2 * load_noise)
     return 1 + power / (4 * BOLTZMANN * T0 * np.real(source))
 
 
