@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lna.model import equations
+from lna.model import equations, input_equations
 from lna.model.spice import run_deck
 from lna.noise import noise_factor
 from lna.spice_data import read_wrdata
@@ -90,9 +90,11 @@ def test_hbt_noise_correlation_follows_the_input_admittance():
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-PASSIVES = ("XRF1", "XRC1", "XRE1", "XRB1", "XCF1", "XCE1", "XCIN")
-DEVICES = {"q1a": "q.xin.xq1a.qnpn13g2", "q1b": "q.xin.xq1b.qnpn13g2", "q1c": "q.xin.xq1c.qnpn13g2"}
-PARAMETERS = ("ic", "ib", "gm", "gpi", "gx", "cbe", "cbc", "cbep", "cbcp")
+PASSIVES = input_equations.PASSIVES
+DEVICES = {"Q1A": "xq1a", "Q1B": "xq1b", "Q1C": "xq1c"}
+PARAMETERS = input_equations.OPERATING_POINT + input_equations.MODEL
+LOAD_OHM, LOAD_F = 159.5, 11.6e-15
+PAD_F = 50e-15
 
 STAGE_DECK = """\
 * lna_input_stage at tt, 6 GHz: Zin, gain and noise into a noiseless copy of the output stage's input
@@ -112,26 +114,24 @@ ridet idet 0 1meg noisy=0
 
 vport src 0 dc 0 ac 1
 rport src p1 50 noisy=0
-cpad p1 0 50f
+cpad p1 0 {pad}
 vsense p1 rfin dc 0
 xin rfin fb1 fb1 vb1 vcas1 mid isense vcca 0 lna_input_stage
 risense isense 0 1g noisy=0
 
 * the output stage's input at 6 GHz and tt (158.7 - 11.1j ohm, tone_model's probe at MID)
 cblock mid load 1n
-rload load 0 159.5 noisy=0
-cload load 0 11.6f
+rload load 0 {load_ohm} noisy=0
+cload load 0 {load_f}
 
-* each passive alone, from its line in the schematic netlist
 {passives}
 
 .control
 set wr_vecnames
 set wr_singlescale
-op
-{operating_point}
 ac lin 3 5.9G 6.1G
-wrdata stage_ac.dat v(rfin) i(vsense) v(mid) {currents}
+{probes}
+wrdata stage_ac.dat v(rfin) i(vsense) v(mid)
 noise v(mid) vport lin 3 5.9G 6.1G
 setplot previous
 wrdata stage_noise.dat inoise_spectrum onoise_spectrum
@@ -141,27 +141,10 @@ wrdata stage_noise.dat inoise_spectrum onoise_spectrum
 
 
 def stage_deck():
-    netlist = (ROOT / "build" / "xschem" / "lna_input_stage.spice").read_text()
-    passives = []
-    for name in PASSIVES:
-        found = re.search(rf"^{name} \S+ \S+ (.*)$", netlist, re.M)
-        assert found, f"{name} is not in build/xschem/lna_input_stage.spice"
-        node = name.lower()
-        passives += [f"v{node} {node} 0 dc 0 ac 1", f"{name}_alone {node} 0 {found.group(1).replace('VSS', '0')}"]
-    printed = [f"print @{device}[{parameter}]" for device in DEVICES.values() for parameter in PARAMETERS]
-    return STAGE_DECK.format(kit=KIT, root=ROOT, passives="\n".join(passives),
-                             operating_point="\n".join(printed),
-                             currents=" ".join(f"i(v{name.lower()})" for name in PASSIVES))
-
-
-def operating_point(log):
-    values = {}
-    for key, device in DEVICES.items():
-        for parameter in PARAMETERS:
-            found = re.search(rf"^@{re.escape(device)}\[{parameter}\] = (\S+)$", log, re.M | re.I)
-            assert found, f"{device} {parameter} not printed"
-            values[key, parameter] = float(found.group(1))
-    return values
+    schematic = (ROOT / "build" / "xschem" / "lna_input_stage.spice").read_text()
+    return STAGE_DECK.format(kit=KIT, root=ROOT, pad=PAD_F, load_ohm=LOAD_OHM, load_f=LOAD_F,
+                             passives="\n".join(input_equations.passive_lines(schematic)),
+                             probes="\n".join(input_equations.probe_lines(DEVICES, instance="xin")))
 
 
 @pytest.fixture(scope="module")
@@ -172,63 +155,31 @@ def input_stage(tmp_path_factory):
     previous = os.environ.get("SPICE_USERINIT_DIR")
     os.environ["SPICE_USERINIT_DIR"] = str(directory)
     try:
-        log = run_deck(stage_deck(), directory, "input_stage")
+        run_deck(stage_deck(), directory, "input_stage")
     finally:
         if previous is None:
             del os.environ["SPICE_USERINIT_DIR"]
         else:
             os.environ["SPICE_USERINIT_DIR"] = previous
-    names = ["v(rfin)", "i(vsense)", "v(mid)"] + [f"i(v{name.lower()})" for name in PASSIVES]
-    return (operating_point(log), read_wrdata(directory / "stage_ac.dat", names, complex_values=True, points=3),
-            read_wrdata(directory / "stage_noise.dat", ["inoise_spectrum", "onoise_spectrum"], points=3))
+    devices = input_equations.read_operating_point(directory, tuple(DEVICES), points=3)
+    frequency, passives = input_equations.read_passives(directory, points=3)
+    ac = read_wrdata(directory / "stage_ac.dat", ["v(rfin)", "i(vsense)", "v(mid)"], complex_values=True, points=3)
+    noise = read_wrdata(directory / "stage_noise.dat", ["inoise_spectrum", "onoise_spectrum"], points=3)
+    return devices, {key: value[1] for key, value in passives.items()}, ac, noise
 
 
 def test_input_stage_equations_match_the_schematic(input_stage):
-    point, ac, noise = input_stage
-    omega = 2 * np.pi * ac.scale[1]
-    assert ac.scale[1] == pytest.approx(6e9)
-    impedance = {name: -1 / ac[f"i(v{name.lower()})"][1] for name in PASSIVES}
+    devices, passives, ac, noise = input_stage
+    frequency = ac.scale[1]
+    assert frequency == pytest.approx(6e9)
+    load = equations.parallel(LOAD_OHM, 1 / (2j * np.pi * frequency * LOAD_F))
+    wires = dict.fromkeys(input_equations.WIRES, 0.0)
 
-    # Q1A and Q1B together; VBIC's cbep is the extrinsic base-collector junction
-    gm = point["q1a", "gm"] + point["q1b", "gm"]
-    collector = point["q1a", "ic"] + point["q1b", "ic"]
-    base = point["q1a", "ib"] + point["q1b", "ib"]
-    pi = point["q1a", "gpi"] + point["q1b", "gpi"] + 1j * omega * (point["q1a", "cbe"] + point["q1b", "cbe"])
-    mu = sum(point[key, "cbc"] + point[key, "cbep"] for key in ("q1a", "q1b"))
-    substrate = point["q1a", "cbcp"] + point["q1b", "cbcp"]
-    # rbx and re of one Nx=10 device at tt from the kit's scaling, rbi from the operating point
-    base_resistance = (6.93 * 0.4 ** 0.95 + 1 / point["q1a", "gx"]) / 2
-    emitter = 7.13 * 0.4 / 2 + equations.parallel(impedance["XRE1"], impedance["XCE1"])
+    # no wires on the schematic; the pad stands where the extraction puts RFIN's wire cap
+    bare = input_equations.predict(frequency, devices, passives, wires, {}, port_load=load)
+    padded = input_equations.predict(frequency, devices, passives, wires, {("0", "rfin"): PAD_F}, port_load=load)
 
-    # degenerated device behind rb, Miller on Cmu, and the cascode's emitter node
-    inner = pi / (1 + (gm + pi) * emitter)
-    cascode = point["q1c", "gm"]
-    node = point["q1c", "cbe"] + substrate
-    stage_gm = (gm / (1 + (gm + pi) * emitter) / (1 + base_resistance * inner)
-                * cascode / (cascode + 1j * omega * node))
-    device = (1 / (base_resistance + 1 / inner)
-              + 1j * omega * mu * (1 + abs(equations.degenerated_gm(gm, emitter)) / cascode))
-    feedback = impedance["XRF1"] + impedance["XCF1"]
-    collector_load = point["q1c", "cbc"] + point["q1c", "cbep"] + point["q1c", "cbcp"]
-    load = equations.parallel(impedance["XRC1"], 159.5, 1 / (1j * omega * (11.6e-15 + collector_load)))
-
-    # input impedance at RFIN
-    bias = 1 / impedance["XRB1"]
-    model_zin = equations.input_impedance(stage_gm, feedback, load, device + bias) + impedance["XCIN"]
     simulated_zin = ac["v(rfin)"][1] / ac["i(vsense)"][1]
-    assert abs(model_zin / simulated_zin - 1) < 0.05, (model_zin, simulated_zin)
-
-    # noise: the pad, CIN and RB1 fold into the source, referred back to the port's EMF
-    pad = 1 / (1j * omega * 50e-15)
-    source = equations.parallel(50, pad) + impedance["XCIN"]
-    folded = equations.parallel(source, impedance["XRB1"])
-    en2, in2, correlation = equations.hbt_noise(collector, gm, base_resistance, np.real(emitter),
-                                                collector / base, device, temperature=300.15)
-    in2 = in2 + 4 * equations.BOLTZMANN * 300.15 * np.real(bias)
-    factor = equations.noise_factor(stage_gm, feedback, load, folded, en2, in2, correlation, device,
-                                    temperature=300.15)
-    referred = ((factor - 1) * np.real(folded)
-                * abs((source + impedance["XRB1"]) / impedance["XRB1"] * (50 + pad) / pad) ** 2 / 50)
-    model_nf = 10 * np.log10(1 + referred)
+    assert input_equations.zin_error_db(bare["zin"], simulated_zin) < 0.2, (bare["zin"], simulated_zin)
     simulated_nf = 10 * np.log10(noise_factor(noise["inoise_spectrum"][1]))
-    assert abs(model_nf - simulated_nf) < 0.2, (model_nf, simulated_nf)
+    assert abs(padded["nf_db"] - simulated_nf) < 0.2, (padded["nf_db"], simulated_nf)

@@ -235,8 +235,8 @@ def _between(capacitances, first, second):
     return capacitances.get(tuple(sorted((first, second))), 0.0)
 
 
-def predict(frequency, devices, passives, wires, capacitances, port=50.0):
-    """Zin at RFIN and NF from a `port` ohm source, output into `port` ohm, at one frequency.
+def predict(frequency, devices, passives, wires, capacitances, source=50.0, port_load=50.0):
+    """Zin at RFIN and NF from a `source` ohm source at one frequency, OUT loaded by port_load.
 
     devices holds the operating points of Q1A, Q1B and Q1C ({name: {value: number}}), passives
     the impedance of each element of PASSIVES at `frequency`, wires the path resistances of
@@ -247,13 +247,13 @@ def predict(frequency, devices, passives, wires, capacitances, port=50.0):
     admittance = lambda farad: 1j * omega * farad
     kelvin = devices[PAIR[0]]["temp"] + KELVIN
     pair = _combine([devices[key] for key in PAIR])
-    cascode = devices[CASCODE]
+    cascode = _combine([devices[CASCODE]])
     cap = lambda first, second: _between(capacitances, first, second)
 
     # emitter: RE1 beside CE1, each with its wires, and the wire cap of E1
-    emitter_network = equations.parallel(passives["RE1"] + wires["emitter_re1"] + wires["re1_vss"],
-                                         passives["CE1"] + wires["emitter_ce1"] + wires["ce1_vss"],
-                                         1 / admittance(cap("e1", "0")))
+    emitter_network = 1 / (1 / (passives["RE1"] + wires["emitter_re1"] + wires["re1_vss"])
+                           + 1 / (passives["CE1"] + wires["emitter_ce1"] + wires["ce1_vss"])
+                           + admittance(cap("e1", "0")))
     emitter = pair["re"] + emitter_network
 
     # degenerated device behind rb
@@ -262,13 +262,17 @@ def predict(frequency, devices, passives, wires, capacitances, port=50.0):
     inner = pi / (1 + through)
     behind_rb = 1 / (1 + pair["rb"] * inner)
     degenerated = pair["gm"] / (1 + through) * behind_rb
-    follows = through / (1 + through) * behind_rb
+    emitter_swing = (pair["gm"] + pi) * emitter_network / (1 + through) * behind_rb
 
-    # the cascode's emitter takes Q1's current against the capacitance of C1
-    node = pair["cbcp"] + cap("c1", "0") + cap("c1", "e1")
-    cascode_input = cascode["gm"] + cascode["gpi"] + admittance(cascode["cbe"] + cascode["cbex"] + node)
-    stage_gm = degenerated * cascode["gm"] / cascode_input
-    collector_swing = -degenerated / cascode_input
+    # the cascode's emitter, re and rb of Q1C included, takes Q1's current against the capacitance
+    # of C1, and Cmu carries the base's own signal forward into C1
+    mu = admittance(pair["cbc"] + pair["cbcx"] + pair["cbep"] + pair["cbco"])
+    cascode_pi = cascode["gpi"] + admittance(cascode["cbe"] + cascode["cbex"])
+    cascode_emitter = cascode["re"] + (1 + cascode_pi * cascode["rb"]) / (cascode["gm"] + cascode_pi)
+    node = 1 / cascode_emitter + admittance(pair["cbcp"] + cap("c1", "0") + cap("c1", "e1")) + mu
+    alpha = cascode["gm"] / (cascode["gm"] + cascode_pi)
+    collector_swing = (mu - degenerated) / node
+    stage_gm = -alpha * collector_swing / cascode_emitter
 
     # feedback: RF1, F1's wire cap to ground and CF1 as a T, turned into its series arm and end shunts
     arm = passives["RF1"] + wires["out_rf1"] + wires["rf1_cf1"]
@@ -282,17 +286,16 @@ def predict(frequency, devices, passives, wires, capacitances, port=50.0):
     collector_resistor = passives["RC1"] + wires["out_rc1"] + wires["rc1_vcca"]
     out_cap = (cascode["cbc"] + cascode["cbcx"] + cascode["cbep"] + cascode["cbco"] + cascode["cbcp"]
                + cap("out", "0") + cap("c1", "out"))
-    load = 1 / (1 / collector_resistor + 1 / port + admittance(out_cap) + feedback_at_out)
+    load = 1 / (1 / collector_resistor + 1 / port_load + admittance(out_cap) + feedback_at_out)
     gain = equations.voltage_gain(stage_gm, feedback, load)
 
     # the transistor's own admittance at the base, Cmu with its Miller share
-    mu = pair["cbc"] + pair["cbcx"] + pair["cbep"] + pair["cbco"]
-    device = (1 / (pair["rb"] + 1 / inner) + admittance(mu) * (1 - collector_swing)
-              + admittance(pair["cbeo"]) * (1 - follows))
+    device = (1 / (pair["rb"] + 1 / inner) + mu * (1 - collector_swing)
+              + admittance(pair["cbeo"]) * (1 - emitter_swing))
 
     # everything else on the base node: RB1, wire caps, the feedback T's shunt
     bias = 1 / (passives["RB1"] + wires["rb1_base"] + wires["vb1_rb1"])
-    wiring = (admittance(cap("fbi", "0")) + admittance(cap("fbi", "e1")) * (1 - follows)
+    wiring = (admittance(cap("fbi", "0")) + admittance(cap("fbi", "e1")) * (1 - emitter_swing)
               + admittance(cap("fbi", "c1")) * (1 - collector_swing)
               + admittance(cap("fbi", "out")) * (1 - gain))
     base_node = device + bias + wiring + feedback_at_base
@@ -300,12 +303,11 @@ def predict(frequency, devices, passives, wires, capacitances, port=50.0):
     # input impedance at RFIN: CIN and its wires in series, RFIN's wire cap across
     coupling = 1 / (1 / passives["CIN"] + admittance(cap("fbi", "rfin"))) + wires["cin_base"] + wires["rfin_cin"]
     base_impedance = equations.input_impedance(stage_gm, feedback, load, base_node)
-    zin = equations.parallel(base_impedance + coupling, 1 / admittance(cap("rfin", "0")))
+    zin = 1 / (1 / (base_impedance + coupling) + admittance(cap("rfin", "0")))
 
     # noise: the port EMF seen at the base through RFIN's cap and CIN
-    shunt = 1 / admittance(cap("rfin", "0"))
-    source = equations.parallel(port, shunt) + coupling
-    transfer = shunt / (port + shunt)
+    thevenin = 1 / (1 / source + admittance(cap("rfin", "0"))) + coupling
+    transfer = 1 / (1 + source * admittance(cap("rfin", "0")))
     # ngspice's VBIC puts rbp's thermal noise current across re instead of between BP and CX, so
     # we add it where the simulator does: 4kT re^2 / rbp in series with the emitter
     emitter_noise = np.real(emitter) + pair["re"] ** 2 / pair["rbp"]
@@ -313,11 +315,11 @@ def predict(frequency, devices, passives, wires, capacitances, port=50.0):
                                                 pair["ic"] / pair["ib"], device, temperature=pair["kelvin"])
     thermal = 4 * BOLTZMANN * kelvin
     in2 = in2 + thermal * np.real(bias)
-    factor = equations.noise_factor(stage_gm, feedback, load, source, en2, in2, correlation, base_node,
+    factor = equations.noise_factor(stage_gm, feedback, load, thevenin, en2, in2, correlation, base_node,
                                     temperature=kelvin,
                                     load_noise=thermal * np.real(1 / collector_resistor))
-    added = (factor - 1) * 4 * BOLTZMANN * T0 * np.real(source) / np.abs(transfer) ** 2
-    nf_db = 10 * np.log10(1 + added / (4 * BOLTZMANN * T0 * port))
+    added = (factor - 1) * 4 * BOLTZMANN * T0 * np.real(thevenin) / np.abs(transfer) ** 2
+    nf_db = 10 * np.log10(1 + added / (4 * BOLTZMANN * T0 * source))
 
     return {
         "zin": complex(zin),
@@ -331,6 +333,8 @@ def predict(frequency, devices, passives, wires, capacitances, port=50.0):
         "feedback": complex(feedback),
         "load": complex(load),
         "gain": complex(gain),
+        "collector_swing": complex(collector_swing),
+        "emitter_swing": complex(emitter_swing),
     }
 
 
