@@ -251,6 +251,65 @@ two-ports. A polynomial y = a1 x + a2 x^2 + a3 x^3 for each stage, fitted from 2
 single-tone transients at 6 GHz on the schematic, gives the IIP3. The model also holds the
 single-loop shunt-feedback equations of both stages (``lna/model/equations.py``).
 
+The design equations are set beside the extracted input stage at 6 GHz. In the same block run
+ngspice writes the operating point of Q1A, Q1B and Q1C (gm, gpi, gx, the junction capacitances,
+power and temperature) and the kit's rbx, re, rbp and overlap capacitances, which we scale to
+each device's own temperature. The extraction renames Q1A and Q1B, so their names are found
+from the nets and size in ``$SIGNOFF_NETLIST``. RF1, CF1, RC1, RE1, CE1, RB1 and CIN are probed
+alone in AC, as the schematic sizes them. The equations then give Zin at RFIN and the NF from a
+50 ohm source, with MID in the fixture's own 50 ohm, and the model compares them with the
+stage's S11 and its fitted noise parameters. The Zin error is taken as
+20 log10(1 + abs(Zeq - Zext) / abs(Zext)), so that a phase error counts too.
+
+.. list-table:: Equations against the RC-extracted input stage at 6 GHz (``signoff sim
+   signoff/uwb_lna.toml model --corner CORNER --samples 0``, commit d29f8a3)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - NF, equations (dB)
+     - 2.573
+     - 2.332
+     - 3.101
+     - 2.918
+   * - NF, extracted stage (dB)
+     - 2.714
+     - 2.492
+     - 3.323
+     - 3.035
+   * - Zin, equations (ohm)
+     - 56.5 - 57.1j
+     - 54.7 - 61.1j
+     - 51.8 - 65.1j
+     - 57.1 - 53.2j
+   * - Zin, extracted stage (ohm)
+     - 55.4 - 57.5j
+     - 53.2 - 61.6j
+     - 50.4 - 64.9j
+     - 56.4 - 53.4j
+   * - equation_nf_error_db
+     - 0.141
+     - 0.160
+     - 0.222
+     - 0.117
+   * - equation_zin_error_db
+     - 0.122
+     - 0.161
+     - 0.146
+     - 0.082
+
+The equations take in the extracted wires from RFIN through CIN to Q1's bases, from the
+emitters to RE1 and CE1 and on to VSS, from OUT through RF1 to CF1, from OUT through RC1 to
+VCCA and on both sides of RB1, each beyond the resistors' own contact ends
+(``lna.paths``). They also take in the extracted wire capacitances, lumped by net. The VSS
+mesh between the stage's VSS pieces, the RISO branch to ISENSE, and the impedance of VB1, VCAS1
+and VCCA are left out. So are the noise of Q1C and of the bias cell, and the substrate resistor
+of each npn13G2. These account for most of the NF that the equations miss, which is always on
+the low side.
+
 .. include:: datasheet_model.rst
 
 The model's noise figure at 6 GHz agrees with the whole IP's .noise on the RC-extracted core to

@@ -364,9 +364,27 @@ Design equations of the shunt-feedback stages
   Av = -(gm' RF - 1) ZL/(RF + ZL). The device's input noise voltage enters as
   en^2 (1 + Rs/RF)^2, and the feedback resistor adds about Rs/RF to the noise factor. The
   paper's equation (11) adds en^2 and en^2 Rs^2/RF^2 as uncorrelated powers and drops the
-  cross term. For lna_input_stage at tt (schematic, Q1 at 3.17 mA, RF1 364.5 ohm) the forms give
-  Zin = 52.1 - 22.1j ohm against 51.5 - 24.2j ohm from AC (3.7 %), and NF 2.57 dB against
-  2.68 dB from .noise (``tests/test_model_equations.py``).
+  cross term. For lna_input_stage at tt (schematic, RF1 364.5 ohm, 159.5 ohm and 11.6 fF on MID)
+  ``lna.model.input_equations.predict`` gives Zin = 51.26 - 23.91j ohm against 51.54 - 24.15j
+  ohm from AC (0.06 dB as the model row measures it), and NF 2.59 dB against 2.68 dB from .noise
+  (``tests/test_model_equations.py``, working tree).
+
+Q1C's emitter impedance and Cmu's feed-forward set the phase of gm'
+  A first cut of the input stage's prediction took the cascode's emitter as 1/gm and left out
+  the signal that Cmu carries from the base into C1. With 50 ohm on MID it read Zin 0.31 dB off
+  on the schematic at tt. The node voltages of that deck showed C1 swinging -1.16 times the base
+  against -0.73 predicted, since Q1C's own re (5.7 ohm at Nx=5) adds to its 8.9 ohm 1/gm, and
+  the gm' implied by the simulated gain was 0.0716 + 0.0035j S against 0.0717 + 0.0076j S. With
+  both in, the same deck reads 0.13 dB.
+
+ngspice puts VBIC's rbp noise across re
+  In ngspice's VBIC the thermal noise of the parasitic base resistance rbp is injected between
+  the internal and external emitter, across re, and not between BP and CX. Its share of the
+  extracted input stage's output noise at 6 GHz was 1.3 times that of re in the per-generator
+  .noise listing (tt, model block fixture, 50 ohm source), which matches re^2/rbp for Nx=10
+  (2.85 and 2.2 ohm). The design equations therefore add 4kT re^2/rbp in series with the
+  emitter, so that they describe what the simulator computes. Without it the first cut of the
+  equations read NF 0.28 dB below the stage at tt (model bench, RC extraction).
 
 A DC-coupled test load saturated Q1C
   In the deck that checks the equations on the input stage, a 159.5 ohm load on MID without a

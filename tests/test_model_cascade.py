@@ -5,7 +5,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT, drop_last_rows, truncate_last_line, write_wrdata_file
+from conftest import CASES, ROOT, drop_last_rows, truncate_last_line, write_wrdata_file
 from lna.model import blocks, cascade
 from lna.model.noise_parameters import correlation_matrix
 from lna.noise import BOLTZMANN, T0
@@ -227,14 +227,16 @@ def test_the_bench_prints_nothing_outside_signoff(tmp_path):
     assert "SIGNOFF_HEADER" in result.stderr
 
 
-def test_every_deck_output_is_listed():
+def test_every_deck_output_is_listed(tmp_path):
     # the list is what a rerun clears, so it must name each wrdata file of every deck
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "input_stage_extracted.spice").read_text())
     written = set()
-    decks = [*blocks.block_decks("header.spice", "cells.spice").values(), blocks.ip_deck("header.spice", "cells.spice")]
+    decks = [*blocks.block_decks("header.spice", netlist).values(), blocks.ip_deck("header.spice", netlist)]
     for deck in decks:
         written |= {line.split()[1] for line in deck.splitlines() if line.startswith("wrdata ")}
     assert written == set(blocks.outputs())
-    assert len(written) == 4 + 2 + 2 * len(blocks.SOURCES) + 3
+    assert len(written) == 4 + 2 + 2 * len(blocks.SOURCES) + 3 + 2
 
 
 def write_bias(path, currents):
