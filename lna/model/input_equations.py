@@ -1,10 +1,4 @@
-"""The input stage's noise figure and input impedance at 6 GHz from the design equations.
-
-We take Q1's operating point and the kit's model values from the block run at the corner, the
-passives from small AC probes of the schematic's own elements, and the wire resistances and
-capacitances from the stage's RC extraction, and put them into lna.model.equations. The result
-is set beside the extracted stage's own S11 and fitted noise parameters.
-"""
+"""The input stage's NF and Zin at 6 GHz from the design equations, fed with its own operating point."""
 
 from pathlib import Path
 
