@@ -65,13 +65,13 @@ let iq3 = v(xdut.xip.xout.e3) / re3_ohm - ie2 + v(xdut.xip.xout.b3) / re2_ohm
 let iq1_ma = 1e3 * iq1
 let iq3_ma = 1e3 * iq3
 let iq1_error_pct = 100 * (iq1 / (3.15e-3 * kelvin / 300.15) - 1)
-let iq3_error_pct = 100 * (iq3 / (5.2e-3 * kelvin / 300.15) - 1)
+let iq3_error_pct = 100 * (iq3 / (5.4e-3 * kelvin / 300.15) - 1)
 echo "iq1_ma = $&iq1_ma"
 echo "iq3_ma = $&iq3_ma"
 echo "iq1_error_pct = $&iq1_error_pct"
 echo "iq3_error_pct = $&iq3_error_pct"
 
-save v(xdut.xip.idet) v(xdut.xip.mid) v(xdut.xip.vb1) v(xdut.xip.vb2) v(xdut.xip.xbias.ch1) v(xdut.xip.xbias.nref1) v(xdut.xip.xbias.cr1) v(xdut.xip.xbias.cr2) v(xdut.xip.xbias.cr3) v(xdut.xip.xbias.dd1) v(xdut.xip.xbias.dd2) v(xdut.xip.xbias.edet) v(xdut.xip.xbias.er1) v(xdut.xip.xbias.er2) v(xdut.xip.xbias.er3) v(xdut.xip.xbias.ew) v(xdut.xip.xbias.na) v(xdut.xip.xbias.wb) v(xdut.xip.xdet.col_det) v(xdut.xip.xdet.emit_det) v(xdut.xip.xdet.emit_ref) v(xdut.xip.xdet.mirror) v(xdut.xip.xin.c1) v(xdut.xip.xin.e1) v(xdut.xip.xout.b3) v(xdut.xip.xout.c2) v(xdut.xip.xout.c3) v(xdut.xip.xout.e3) v(xdut.xip.xout.out)
+save v(xdut.xip.idet) v(xdut.xip.mid) v(xdut.xip.vb1) v(xdut.xip.vb2) v(xdut.xip.vcas2) v(xdut.xip.xbias.ch1) v(xdut.xip.xbias.nref1) v(xdut.xip.xbias.cr1) v(xdut.xip.xbias.cr2) v(xdut.xip.xbias.cr3) v(xdut.xip.xbias.dd1) v(xdut.xip.xbias.dd2) v(xdut.xip.xbias.edet) v(xdut.xip.xbias.er1) v(xdut.xip.xbias.er2) v(xdut.xip.xbias.er3) v(xdut.xip.xbias.ew) v(xdut.xip.xbias.na) v(xdut.xip.xbias.wb) v(xdut.xip.xdet.col_det) v(xdut.xip.xdet.emit_det) v(xdut.xip.xdet.emit_ref) v(xdut.xip.xdet.mirror) v(xdut.xip.xin.c1) v(xdut.xip.xin.e1) v(xdut.xip.xout.b3) v(xdut.xip.xout.c2) v(xdut.xip.xout.c3) v(xdut.xip.xout.e3) v(xdut.xip.xout.out)
 tran 5p 200n 0 10p
 let vce_xbias_xqa = v(xdut.xip.xbias.na)
 let vce_xbias_xqb = v(xdut.xip.xbias.wb) - v(xdut.xip.xbias.ew)
@@ -93,8 +93,9 @@ let vce_xdet_xqdet1 = v(xdut.xip.xdet.col_det) - v(xdut.xip.xdet.emit_det)
 let vce_xdet_xqref1 = v(xdut.xip.xdet.mirror) - v(xdut.xip.xdet.emit_ref)
 wrdata headroom.dat vce_xbias_xqa vce_xbias_xqb vce_xbias_xqr1 vce_xbias_xqdr1 vce_xbias_xqdr3 vce_xbias_xqh1 vce_xbias_xqd1 vce_xbias_xqd2 vce_xbias_xqr3 vce_xbias_xqr2 vce_xbias_xqdet vce_xin_xq1a vce_xin_xq1c vce_xout_xq2 vce_xout_xq3 vce_xout_xq4 vce_xdet_xqdet1 vce_xdet_xqref1
 
-* Q3's base and collector, for its forward bias under the tone
+* Q3's and the cascode's base and collector, for their forward bias under the tone
 wrdata headroom_q3.dat v(xdut.xip.xout.b3) v(xdut.xip.xout.c3)
+wrdata headroom_q4.dat v(xdut.xip.vcas2) v(xdut.xip.xout.out)
 
 * reference open, with no leak through its 1 Mohm either, and IREF off
 alter iref dc=0

@@ -24,9 +24,10 @@ cpad2 p2 0 50f
 
 xdut p1 p2 vcc vdd 0 iref test clk rst_n mode0 mode1 uwb_lna
 
-* KLU takes a fifth off the CPU time. Its operating point needs gmin at 100 pS, since one
-* slow_hot mismatch sample stopped on a singular matrix at the default 1 pS.
-.option klu gmin=1e-10
+* KLU takes a fifth off the CPU time. Its operating point needs gmin at 500 pS: at 100, 150,
+* 200, 300 pS and 1 nS one run or another of CI's set stopped on a singular matrix (see the
+* design notes), so a change to the circuit can call for another value.
+.option klu gmin=5e-10
 
 .control
 set wr_vecnames

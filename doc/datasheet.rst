@@ -247,8 +247,9 @@ hand, with the extracted stages. The blocks are cut from the whole IP at MID and
 sees its own bias and the idle multiplexer and detector as in the IP. The noise parameters
 (Fmin, Rn and the optimum source) come from a least-squares fit of .noise runs at five source
 impedances. scikit-rf cascades pad, input stage, output stage, idle detector and pad as noisy
-two-ports. A polynomial y = a1 x + a2 x^2 + a3 x^3 for each stage, fitted from 2.5 ns
-single-tone transients at 6 GHz on the schematic, gives the IIP3. The model also holds the
+two-ports. A polynomial to the fifth order for each stage, fitted from 2.5 ns single-tone
+transients at 6 GHz at three levels on the schematic, is cascaded to the fifth order, and the
+IIP3 is read where two tones of -30 dBm each would put it, as the two-tone test does. The model also holds the
 single-loop shunt-feedback equations of both stages (``lna/model/equations.py``).
 
 The design equations are set beside the extracted input stage at 6 GHz. In the same block run
@@ -313,11 +314,14 @@ the low side.
 .. include:: datasheet_model.rst
 
 The model's noise figure at 6 GHz agrees with the whole IP's .noise on the RC-extracted core to
-a few thousandths of a dB, because both see the same blocks. Its IIP3 reads 0.6 dB (tt) and
-1.0 dB (slow_cold) above the two-tone runs of the whole IP on the RC-extracted core (``make
-iip3``, layout of commit 5b1e7dd), since the single-tone fit leaves out part of the stages'
-memory at 6 GHz and is taken on the schematic (see the design notes). Holding the model to a
-two-tone is the next revision's work.
+a few thousandths of a dB, because both see the same blocks. Its IIP3 is held to a two-tone of
+the core (bias, both RC-extracted stages, idle detector and multiplexer) by the row
+``model_iip3_agreement`` at tt: -10.80 against -10.65 dBm, and -12.37 against -12.24 dBm at
+slow_cold (``signoff sim signoff/uwb_lna.toml model_twotone --corner tt,slow_cold``, the circuit
+of issue 13's attempt 6). The model reads low by 0.1 to 0.2 dB because the input stage's own
+second-order routes are seen at DC in the single-tone runs and at the 200 MHz beat in the
+two-tone. With the third-order term alone it read 0.6 to 1.0 dB high, because at -30 dBm a tone
+a fifth-order term already lowers the intercept (``doc/attempts/iip3.rst``).
 
 Curves
 ------
@@ -334,8 +338,8 @@ Curves
 
 .. figure:: img/iip3.png
 
-   IIP3 over the band from the model at tt and slow_cold (``make iip3-sweep`` at commit ce75ae9,
-   schematic stages).
+   IIP3 over the band from the model at tt and slow_cold (``make iip3-sweep`` on the circuit of
+   issue 13's attempt 6, schematic stages, read at -30 dBm a tone).
 
 .. figure:: img/testpin.png
 

@@ -614,6 +614,28 @@ Test-pin law's tracking at slow_hot grew with the redraw
   at slow_hot has not been analysed, and the row stands in ``signoff/pending``
   (clean-clone ``.ci/run`` of f5c0a88).
 
+Q3's base-collector junction was 0.43 V forward at 2.25 V and -20 C
+  RL2's drop and the cascode base's slope of 0.6 against VCCA left the whole stack's forward bias
+  on Q3 (C3 at 0.63 V, B3 at 0.98 V at slow_cold), while Q4 sat near zero. The divider now takes
+  0.72 of VCCA above one Vbe and RL2 is 135 ohm, so the two share it. Under the tone Q3 peaks at
+  0.27 V and Q4 at 0.27 V at slow_cold (``headroom`` at 2.25 V, extracted core), and the rows
+  ``vbc_q3_max_slow_cold`` and ``vbc_q4_max_slow_cold`` hold both at 0.3 V. IIP3 did not move by
+  more than 0.01 dB, and S21 at slow_hot lost 0.16 dB to the lower RL2.
+
+A zero-TC share in Q3's reference barely moved its law
+  A second Widlar output over rsil, fed into Q3's replica beside the PTAT unit, took the
+  slow_cold current from 0.855 to 0.906 of tt. The replica reaches Q3's 105 mV emitter drop
+  through VT ln(rho), about 58 mV and PTAT whatever the reference does, so only the other half
+  of the drop follows the reference. At the same supply power it took slow_hot's current from
+  5.04 to 4.56 mA, and S21 there to 13.32 dB with the new cascode base and load. It was dropped (attempt 4 in
+  ``doc/attempts/iip3.rst``).
+
+Starving the follower to fund Q3 cost IIP3
+  Q2 at 0.46 mA in place of 0.80 mA paid for Q3 at 5.71 mA, and the fifth-order model gave
+  0.37 dB more IIP3 at tt, but the two-tone gave 0.32 dB less than Q3 at 5.41 mA with Q2 as it
+  was (-10.97 against -10.65 dBm, core two-tone, extracted core). The model read 0.54 dB high on
+  that circuit. The cause was not analysed further. Q2 stays at 0.8 mA.
+
 Open in this revision
   The ``signoff run`` in the clean-clone ``.ci/run`` of commit f5c0a88 (RC extraction of the
   redrawn core) meets every locked row except iip3, both block configurations end in SIGNOFF

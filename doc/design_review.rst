@@ -190,9 +190,11 @@ item stands in ``signoff/pending``.
        identity that cannot see a fault of the blocks, and the design equations serve only a
        test at tt.
      - moderate
-     - The equation model's NF and Zin of the input stage set beside the extracted stage.
-     - Not built yet: the next issue (IIP3 by design, with the model held to a two-tone). Stands
-       in ``signoff/pending``.
+     - The model predicts the input stage's NF and Zin at 6 GHz from the design equations, with
+       gm, rb, beta and the device admittance from the stage's operating point at the corner,
+       beside the extracted stage. The cascade identity stays as a self-check.
+     - ``model_equation_nf`` and ``model_equation_zin`` (``model`` bench, every corner, at most
+       0.5 dB).
    * - R12
      - The multiplexer settling rows allowed 1 mV on 1.3 V and 0.3 V levels, where the detector
        moves about 2 mV per dB.
@@ -205,10 +207,11 @@ item stands in ``signoff/pending``.
        on commit 59c5f45; 0.43 V in ``signoff sim`` of headroom at slow_cold and 2.25 V on the
        redrawn core, extracted (RC)), and the model reads above the two-tone of the same circuit.
      - moderate
-     - The headroom bench prints Q3's base-collector voltage (``vbc_q3_max_v``). Keeping Q3 out of
-       soft saturation and mending the model's IIP3 belong to the next issue.
-     - ``headroom`` bench at every corner (printed, no row). The rest is not built yet and stands
-       in ``signoff/pending``.
+     - The cascode's base divider at 0.72 of VCCA and RL2 at 135 ohm share the stack's forward
+       bias between Q3 and Q4 at 2.25 V. The model's stages are fitted and cascaded to the fifth
+       order and read at the test's level, and a two-tone of the core runs beside it.
+     - ``vbc_q3_max_slow_cold`` and ``vbc_q4_max_slow_cold`` (``headroom`` at 2.25 V and -20 C,
+       at most 0.3 V), and ``model_iip3_agreement`` (``model_twotone`` at tt, within 0.5 dB).
    * - R14
      - Common ground inductance: with an inductor between the IP's VSS and the ports' ground and
        one in VCC, K falls below 1 and S11 rises above -7 dB.

@@ -11,6 +11,8 @@ from lna.spice_data import DataError, read_wrdata
 DUT = "xdut"
 Q3 = "xdut.xip.xout.xq3"
 Q3_FILE = "headroom_q3.dat"
+Q4 = "xdut.xip.xout.xq4"
+Q4_FILE = "headroom_q4.dat"
 
 # resistor copies in the deck, by the cell and the two nets of the resistor that each stands for
 COPIES = {
@@ -91,18 +93,22 @@ def check_copies(deck_text, netlist_text):
             raise DataError(f"xrep_{name}: w, l = {copy} but {cell} {found[0][0]} has {drawn}")
 
 
-def q3_nodes(netlist_text):
-    """Q3's base and collector as ngspice names them."""
+def device_nodes(netlist_text, path):
+    """A transistor's base and collector as ngspice names them."""
     for device in npn_devices(netlist_text, DUT):
-        if device.path == Q3:
+        if device.path == path:
             return device.base, device.collector
-    raise DataError(f"{Q3}: not in the netlist")
+    raise DataError(f"{path}: not in the netlist")
 
 
-def vbc_max(directory, base, collector):
+def q3_nodes(netlist_text):
+    return device_nodes(netlist_text, Q3)
+
+
+def vbc_max(directory, filename, base, collector):
     """Greatest base-collector voltage over the run; positive is forward bias."""
     vectors = [f"v({base})", f"v({collector})"]
-    data = read_wrdata(Path(directory) / Q3_FILE, vectors, scale="time")
+    data = read_wrdata(Path(directory) / filename, vectors, scale="time")
     return float(np.max(data[vectors[0]] - data[vectors[1]]))
 
 
@@ -123,6 +129,7 @@ def figures(directory):
     vce_max, _ = worst(directory, "headroom.dat", names)
     vce_noref, _ = worst(directory, "headroom_noref.dat", names)
     vce_open, _ = worst(directory, "headroom_open.dat", names)
-    vbc_q3 = vbc_max(directory, *q3_nodes(netlist_text))
+    vbc_q3 = vbc_max(directory, Q3_FILE, *device_nodes(netlist_text, Q3))
+    vbc_q4 = vbc_max(directory, Q4_FILE, *device_nodes(netlist_text, Q4))
     return {"vce_max_v": vce_max, "vce_max_noref_v": vce_noref, "vce_max_iref_open_v": vce_open,
-            "vbc_q3_max_v": vbc_q3}
+            "vbc_q3_max_v": vbc_q3, "vbc_q4_max_v": vbc_q4}

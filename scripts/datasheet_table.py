@@ -29,10 +29,14 @@ MODEL_FIGURES = (
     ("nf_max_db", "Noise figure, greatest in band", "dB"),
     ("nf_6ghz_db", "Noise figure at 6 GHz, model", "dB"),
     ("nf_ip_6ghz_db", "Noise figure at 6 GHz, whole IP", "dB"),
-    ("iip3_dbm", "IIP3 at 6 GHz", "dBm"),
+    ("iip3_dbm", "IIP3 at 6 GHz, read at -30 dBm a tone", "dBm"),
+    ("iip3_small_signal_dbm", "IIP3 at 6 GHz, third-order term alone", "dBm"),
     ("input_stage_iip3_dbm", "IIP3 of the input stage alone", "dBm"),
     ("output_stage_iip3_dbm", "IIP3 of the output stage, referred to RFIN", "dBm"),
     ("input_stage_gain_db", "Voltage gain of the input stage, source EMF to MID", "dB"),
+    ("equation_nf_6ghz_db", "Input stage NF at 6 GHz, design equations", "dB"),
+    ("stage_nf_6ghz_db", "Input stage NF at 6 GHz, extracted stage", "dB"),
+    ("equation_zin_error_db", "Input stage Zin, design equations against the extracted stage", "dB"),
 )
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 
@@ -48,6 +52,7 @@ SOURCES = {
     "testmode": "schematic",
     "test_mux": "schematic",
     "model": "model",
+    "model_twotone": "model and extracted (RC) core",
     "logic_sim": "gate netlist",
     "logic_flow": "routed netlist",
 }

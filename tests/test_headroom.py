@@ -2,22 +2,25 @@ import numpy as np
 import pytest
 
 from conftest import CELLS, DECK, printed_figures, run_post, truncate_last_line, write_wrdata_file
-from lna.headroom import check_copies, q3_nodes
+from lna.headroom import Q4, check_copies, device_nodes, q3_nodes
 from lna.netlist import npn_devices, probes, unprobed
 from lna.spice_data import DataError
 
 # Q3 nested as in the IP, its base and collector reaching up to the toy deck's own level
-IP_CELLS = CELLS.replace("xq3 out in 0 vss npn13G2 Nx=1\n", "xq3 out in 0 vss npn13G2 Nx=1\nxip c3 b3 0 ip\n") + """\
-.subckt stage c b vss
+IP_CELLS = CELLS.replace("xq3 out in 0 vss npn13G2 Nx=1\n", "xq3 out in 0 vss npn13G2 Nx=1\nxip c3 b3 vcas 0 ip\n") + """\
+.subckt stage c b vcas vss
 xq3 c b e3 vss npn13G2 Nx=10
+xq4 out vcas c vss npn13G2 Nx=6
 .ends
-.subckt ip c b vss
-xout c b vss stage
+.subckt ip c b vcas vss
+xout c b vcas vss stage
 .ends
 """
-IP_DECK = DECK.replace("let vce_mid = v(q)\n", "let vce_mid = v(q)\nlet vce_q3 = v(xdut.c3) - v(xdut.xip.xout.e3)\n")
-VCE_PROBES = ("vce_leaf", "vce_mid", "vce_q3")
+IP_DECK = DECK.replace("let vce_mid = v(q)\n", "let vce_mid = v(q)\nlet vce_q3 = v(xdut.c3) - v(xdut.xip.xout.e3)\n"
+                   "let vce_q4 = v(xdut.xip.xout.out) - v(xdut.c3)\n")
+VCE_PROBES = ("vce_leaf", "vce_mid", "vce_q3", "vce_q4")
 Q3_VECTORS = ("v(xdut.b3)", "v(xdut.c3)")
+Q4_VECTORS = ("v(xdut.vcas)", "v(xdut.xip.xout.out)")
 
 def test_devices_are_found_with_ngspice_node_names():
     devices = npn_devices(CELLS + DECK, "xdut")
@@ -48,7 +51,7 @@ def test_unclosed_subcircuit_fails():
         npn_devices(CELLS.replace(".ends\n.subckt mid", ".subckt mid"), "xdut")
 
 
-def write_run(directory, peaks, noref=(0.1, 0.2), open_reference=(0.3, 0.05), vbc_peak=-0.5):
+def write_run(directory, peaks, noref=(0.1, 0.2), open_reference=(0.3, 0.05), vbc_peak=-0.5, vbc_q4_peak=-0.2):
     (directory / "run.sp").write_text(IP_DECK)
     (directory / "cells.spice").write_text(IP_CELLS)
     time = np.linspace(0, 10e-9, 2001)
@@ -56,13 +59,18 @@ def write_run(directory, peaks, noref=(0.1, 0.2), open_reference=(0.3, 0.05), vb
                          ("headroom_open.dat", open_reference)):
         write_wrdata_file(directory / name, "time", time,
                           [(probe, peak * np.sin(2 * np.pi * 6e8 * time) ** 2)
-                           for probe, peak in zip(VCE_PROBES, values + (0.01,))])
+                           for probe, peak in zip(VCE_PROBES, values + (0.01, 0.02))])
 
     # the base swings 0.4 V about a point vbc_peak - 0.4 V from the collector
     base = 0.9 + 0.4 * np.sin(2 * np.pi * 6e8 * time)
     collector = np.full_like(time, 1.3 - vbc_peak)
     write_wrdata_file(directory / "headroom_q3.dat", "time", time,
                       list(zip(Q3_VECTORS, (base, collector))))
+
+    # the cascode's base is held and its collector swings 0.1 V
+    output = 1.6 - vbc_q4_peak + 0.1 * np.sin(2 * np.pi * 6e8 * time)
+    write_wrdata_file(directory / "headroom_q4.dat", "time", time,
+                      list(zip(Q4_VECTORS, (np.full_like(time, 1.5), output))))
 
 
 @pytest.mark.parametrize("peaks, expected", [((1.2, 1.45), 1.45), ((1.45, 1.2), 1.45)])
@@ -163,12 +171,25 @@ def test_q3_is_found_through_the_hierarchy():
     assert q3_nodes(IP_CELLS + IP_DECK) == ("xdut.b3", "xdut.c3")
 
 
-@pytest.mark.parametrize("vbc_peak", [0.35, -0.2])
-def test_post_prints_q3_base_less_collector(tmp_path, vbc_peak):
-    write_run(tmp_path, (1.0, 1.0), vbc_peak=vbc_peak)
+def test_cascode_is_found_through_the_hierarchy():
+    assert device_nodes(IP_CELLS + IP_DECK, Q4) == ("xdut.vcas", "xdut.xip.xout.out")
+
+
+def test_post_fails_without_the_cascode_file(tmp_path):
+    write_run(tmp_path, (1.0, 1.0))
+    (tmp_path / "headroom_q4.dat").unlink()
+    result = run_post("headroom", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+@pytest.mark.parametrize("vbc_peak, vbc_q4_peak", [(0.35, -0.3), (-0.2, 0.25)])
+def test_post_prints_base_less_collector_of_q3_and_the_cascode(tmp_path, vbc_peak, vbc_q4_peak):
+    write_run(tmp_path, (1.0, 1.0), vbc_peak=vbc_peak, vbc_q4_peak=vbc_q4_peak)
     result = run_post("headroom", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert printed_figures(result.stdout)["vbc_q3_max_v"] == pytest.approx(vbc_peak, abs=1e-3)
+    figures = printed_figures(result.stdout)
+    assert figures["vbc_q3_max_v"] == pytest.approx(vbc_peak, abs=1e-3)
+    assert figures["vbc_q4_max_v"] == pytest.approx(vbc_q4_peak, abs=1e-3)
 
 
 def test_q3_columns_swapped_fail(tmp_path):

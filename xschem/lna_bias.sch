@@ -118,10 +118,11 @@ C {sg13g2_pr/cap_cmim.sym} 1700 100 0 0 {name=CD1 model=cap_cmim w=40e-6 l=40e-6
 C {lab_pin.sym} 1700 70 0 0 {name=l78 sig_type=std_logic lab=VCAS1}
 C {lab_pin.sym} 1700 130 0 0 {name=l79 sig_type=std_logic lab=VSS}
 T {2.4 pF AC ground} 1740 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1900 -150 0 0 {name=RD2A w=1e-6 l=76.654e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {divider at 0.72: Q3 and Q4 share the forward bias at 2.25 V, near 0.2 V each} 1940 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 -150 0 0 {name=RD2A w=1e-6 l=53.695e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 -180 0 0 {name=l80 sig_type=std_logic lab=VCCA}
 C {lab_pin.sym} 1900 -120 0 0 {name=l81 sig_type=std_logic lab=VCAS2}
-C {sg13g2_pr/rppd.sym} 1900 100 0 0 {name=RD2B w=1e-6 l=115.115e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1900 100 0 0 {name=RD2B w=1e-6 l=138.075e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 70 0 0 {name=l82 sig_type=std_logic lab=VCAS2}
 C {lab_pin.sym} 1900 130 0 0 {name=l83 sig_type=std_logic lab=DD2}
 C {sg13g2_pr/npn13G2.sym} 1880 300 0 0 {name=QD2 model=npn13G2 spiceprefix=X Nx=1}
@@ -138,10 +139,10 @@ C {lab_pin.sym} 1180 650 0 0 {name=lqdr3b sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 1220 680 0 0 {name=lqdr3e sig_type=std_logic lab=CR3}
 C {lab_pin.sym} 1220 650 0 0 {name=lqdr3s sig_type=std_logic lab=VSS}
 T {diode drop, as QDR1} 1240 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1100 0 0 {name=RR3 w=1e-6 l=13.192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1100 0 0 {name=RR3 w=1e-6 l=13.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1070 0 0 {name=l96 sig_type=std_logic lab=ER3}
 C {lab_pin.sym} 1200 1130 0 0 {name=l97 sig_type=std_logic lab=VSS}
-T {3.5 k rppd tracks RE3} 1240 1080 0 0 0.2 0.2 {}
+T {3.6 k rppd tracks RE3; sets Q3 near 5.4 mA at tt} 1240 1080 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 950 0 0 {name=RX2 w=1e-6 l=5.115e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 920 0 0 {name=l102 sig_type=std_logic lab=ER2}
 C {lab_pin.sym} 900 980 0 0 {name=l103 sig_type=std_logic lab=BR3}
@@ -304,7 +305,7 @@ C {lab_pin.sym} 20 2270 0 0 {name=lqr31c sig_type=std_logic lab=CR3}
 C {lab_pin.sym} -20 2300 0 0 {name=lqr31b sig_type=std_logic lab=BR3}
 C {lab_pin.sym} 20 2330 0 0 {name=lqr31e sig_type=std_logic lab=ER3}
 C {lab_pin.sym} 20 2300 0 0 {name=lqr31s sig_type=std_logic lab=VSS}
-T {Q3 replica, one unit: 3.5 k already takes its area error down fourfold} 0 2220 0 0 0.2 0.2 {}
+T {Q3 replica, one unit: 3.6 k already takes its area error down fourfold} 0 2220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 1900 0 0 {name=RX1 w=1e-6 l=1.32e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 1870 0 0 {name=lrx1a sig_type=std_logic lab=ER1}
 C {lab_pin.sym} 1400 1930 0 0 {name=lrx1b sig_type=std_logic lab=ER1S}

@@ -53,8 +53,8 @@ The model's figures
 -------------------
 
 The row itself is judged on the model bench, which cascades polynomial fits of each stage from
-single-tone transients on the schematic (``signoff sim signoff/uwb_lna.toml model`` at each
-corner, commit 0a65e47). It gives -10.52 dBm at tt, -10.25 dBm at slow_hot, -11.71 dBm at
+single-tone transients on the schematic. Until commit 3c67d4c those fits stopped at the third
+order. On commit 0a65e47 (``signoff sim signoff/uwb_lna.toml model`` at each corner) that model gave -10.52 dBm at tt, -10.25 dBm at slow_hot, -11.71 dBm at
 slow_cold and -9.26 dBm at fast_hot, so the row is met at fast_hot only. The model reads 0.5 to
 0.9 dB above the two-tone runs of the same schematic (-11.06 dBm at tt and -12.65 dBm at
 slow_cold), and its split by stage puts the input stage at -3.95 dBm and the output stage at
@@ -125,16 +125,148 @@ second-order routes at DC, and only partly settled after 2.5 ns, where the two-t
 (-11.31, -11.25 and -11.19 dBm with the window ending at 2.5, 4 and 6 ns, still not settled),
 but a settled DC route is no closer to the beat than a partly settled one, so we kept 2.5 ns.
 
+Attempts 4 to 6 start from commit 6cb79a6, the core as redrawn for its series resistance with the
+fifth-order model. There the model gives -11.31 dBm at tt and -12.88 dBm at slow_cold, the core's
+two-tone -11.11 and -12.70 dBm, and Q3 runs at 5.06 mA at tt, 4.33 mA at slow_cold and 4.70 mA at
+slow_hot. S21 at slow_hot is 13.57 dB, and the supply power at tt is 24.57 mW. Each attempt below
+gives the model and the core two-tone from ``signoff sim signoff/uwb_lna.toml model_twotone
+--corner tt,slow_cold``, ``make iip3`` (the whole IP) at the same two corners, and S21 from
+``signoff sim signoff/uwb_lna.toml sparam``, all on the RC extraction. Currents and the supply
+power of mode 00 come from an operating point of the whole IP at each corner, from a working deck
+that is not kept.
+
+Attempt 4: a zero-TC share in Q3's reference
+--------------------------------------------
+
+Q3's replica took, beside its PTAT unit MP2, two units of a second Widlar output from the same IREF
+diode (four npn13G2 of Nx=8 over 2.1 kohm of rsil, whose TC cancels the PTAT slope, into its own
+PMOS diode). RR3 fell from 13.19 to 5.9 um so that tt stayed near its old current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+   * - Q3 current (mA), against tt
+     - 5.34
+     - 4.84 (0.906)
+     - 4.62 (0.865)
+   * - The same before (mA), against tt
+     - 5.06
+     - 4.33 (0.855)
+     - 4.70 (0.929)
+   * - Model IIP3 (dBm)
+     - -10.89
+     - -11.95
+     -
+   * - Core two-tone (dBm)
+     - -10.72
+     - -11.87
+     -
+   * - ``make iip3`` (dBm)
+     - -10.75
+     - -11.89
+     -
+   * - S21 (dB)
+     - 14.36
+     - 14.73
+     - 13.52
+
+The law moved much less than the reference. Q3's emitter drop is only about 105 mV at tt, and the
+replica reaches it as RR3's drop plus VT ln(rho), where rho is Q3's current density over the
+replica's, near 10. That second term is about 58 mV and PTAT whatever feeds the replica, so a flat
+reference can flatten at most the other half of the drop. The share cost 0.19 mW in its own
+branch, and it gave the cold 0.37 dB over attempt 6 at the same supply power. Combined with
+attempt 6's cascode base and load it took slow_hot's current to 4.56 mA and S21 there to 13.32 dB,
+where the ten mismatch samples already lose 0.33 dB. It was not kept.
+
+Attempt 5: power moved from the follower to Q3
+----------------------------------------------
+
+RE2 went from 8.96 to 16 um (1.2 to 2.1 kohm), which took Q2 from 0.80 to 0.46 mA, with RC2 from
+2.04 to 3.2 um to keep its drop, and RR3 at 13.05 um put Q3 at 5.71 mA for about the same supply
+power as attempt 4 (no zero-TC share). S21 at slow_hot rose to 13.82 dB. The model gave -10.43 dBm
+at tt and -11.85 dBm at slow_cold, but the core two-tone gave -10.97 and -12.56 dBm and ``make
+iip3`` -10.98 and -12.56 dBm. The follower starved of current cost about 0.6 dB, which Q3's 13 %
+more current did not buy back, and the model read 0.54 and 0.71 dB high on this circuit, the only
+one where the agreement row would fail. A follower at 0.98 mA with Q3 at 4.76 mA (RE2 at 7.17 um)
+gave -11.46 dBm in the core two-tone at tt, so 0.8 mA is near where more follower current stops
+paying. Q2 stayed at 0.8 mA.
+
+Attempt 6: Q3's current raised, and its junction kept out of forward bias (kept)
+------------------------------------------------------------------------------------
+
+RR3 went from 13.19 to 13.8 um, which takes Q3 from 5.06 to 5.41 mA at tt with Q2 as it was. The
+cascode's base divider went from 0.60 to 0.72 of VCCA above one Vbe (RD2A 53.695 um, RD2B 138.075
+um), and RL2 from 150 to 135 ohm (l from 2.045 to 1.84 um), so that at 2.25 V Q3 and Q4 share the
+stack's forward bias instead of Q3 taking it all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - Q3 current (mA)
+     - 5.41
+     - 4.60
+     - 5.04
+     - 6.35
+   * - Model IIP3 (dBm)
+     - -10.80
+     - -12.37
+     - -10.67
+     - -9.21
+   * - Core two-tone (dBm)
+     - -10.65
+     - -12.24
+     -
+     -
+   * - ``make iip3`` (dBm)
+     - -10.67
+     - -12.26
+     -
+     -
+   * - S21 (dB)
+     - 14.21
+     - 14.51
+     - 13.50
+     - 13.72
+
+Q3's base-collector peak under the -30 dBm tone at 2.25 V and -20 C fell from 0.43 to 0.27 V, with
+Q4 at 0.27 V (``signoff sim signoff/uwb_lna.toml headroom --corner slow_cold``). At slow_hot Q3
+reaches 0.30 V. A working deck of one npn13G2 of Nx=10 at 5 mA (not kept) shows its collector
+current on the Early line to 0.6 V of forward bias at slow_cold and 0.4 V at slow_hot, so neither
+device is in soft saturation. Its Cbc stays within 10 % of the zero-bias value to about 0.3 V at
+-20 C and 0.2 V at 85 C, so slow_hot's 0.30 V adds about 17 % to Q3's Cbc. The rows
+``vbc_q3_max_slow_cold`` and ``vbc_q4_max_slow_cold`` hold both at 0.3 V or less. The cascode's
+base and RL2 did not move IIP3 by more than 0.01 dB, as Q4's base did not in the first cut. Over
+the ten mismatch samples at slow_hot S21 is 13.18 dB at worst. The supply power at tt with the
+detector on is 25.45 mW (``signoff sim signoff/uwb_lna.toml testmode --corner tt``), and POWER_SAMPLES over the ten tt mismatch samples.
+
 Why the row is out of reach here
 --------------------------------
 
-IIP3 is the output intercept less the gain. The gain cannot fall, because S21 at slow_hot
-keeps only about 0.6 dB over its 13 dB limit once extracted, and the output intercept is set by
-Q3's current, which the 26 mW limit at tt caps near 5.5 mA. Holding the bias at its tt value
-down to -20 C (the Widlar resistor scaled by 253/300 at slow_cold, trial above) is worth about
-1.2 dB at slow_cold, which would leave slow_cold near -11.5 dBm, still 1.5 dB short of -10 dBm
-and 2 dB short of the plan's -9.5 dBm. The row stays pending with the drawn revision's figures,
--11.11 dBm at tt and -12.72 dBm at slow_cold.
+The intercept follows Q3's current, and the core two-tone gives the slope. From 5.06 to 5.41 and
+5.61 mA at tt it rose from -11.11 to -10.65 and -10.40 dBm, about 6.9 dB for each natural log of
+current (16 dB a decade), and at slow_cold from -12.70 to -12.24 dBm between 4.33 and 4.60 mA,
+7.6 dB a natural log. So -10 dBm needs 5.94 mA at tt and 6.18 mA at slow_cold.
+
+At tt the supply power rose by 0.90 mW for attempt 6's 0.35 mA, 2.6 mW for each mA of Q3, with Q2,
+Q1, the detector and the bias as they are. From attempt 6's 25.45 mW, 5.94 mA costs 26.8 mW,
+above the 26 mW limit before any margin for mismatch, and 26 mW allows at most 5.62 mA (about
+-10.39 dBm in the core two-tone). The power row
+does not hold in the cold, so slow_cold may draw more, but it needs 6.18 mA there, 1.14 times
+the tt current, where the replica gives 0.85 times. A flat reference lifts that ratio to only
+about 0.9 (attempt 4), because the replica's own VT ln(rho) is PTAT, and a ratio above 1 with
+slow_hot kept would need a replica at Q3's own current density, near 0.5 mA and 1.3 mW more.
+The other levers cost more than they give: the follower's current (attempt 5), RE1 (1.8 dB of S21
+for 1.2 dB), and Q1's current, which S21 at slow_hot and the noise figure need. The row stays
+pending at attempt 6's figures. Its best figure at a failing corner is the model's -10.67 dBm at slow_hot.
 
 Other levers tried
 ------------------
