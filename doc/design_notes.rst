@@ -475,6 +475,20 @@ KLU stopped mismatch samples at their operating point
   it. It raises Q1's current by 0.15 % and S21 at 6 GHz by 0.005 dB at tt against the default
   gmin, and the test-pin law was calibrated on the new deck.
 
+  After issue 13's bias change tt sample 5 stopped the same way, with "trouble with" the stage 1
+  replica diode xqdr1. A 1 Tohm shunt on every node let it through but stopped tt sample 1 at
+  30 ns on the detector's sink QDET. A KLU operating point does not start from an earlier
+  default-solver one in the same deck, nodesets on the bias nodes did not help, and ngspice's
+  operating point by transient with the supplies ramped found tt sample 5 with the core header
+  off (0.02 mW), which the post refused. A run that falls back to the default solver after a
+  failed KLU operating point still logs the failure, and signoff counts the run as failed. The
+  default solver alone converged but took 40 % more time, which CI cannot spare. We then ran
+  the operating points of CI's 24 testmode decks with KLU at several gmin (each deck's AC
+  analysis alone, by hand): 100 pS failed tt sample 5, 150 pS slow_hot sample 1, 200 pS tt sample
+  5, 300 pS fast_hot, slow_hot and slow_hot samples 2 and 7, and 1 nS slow_hot sample 10, while
+  500 pS passed all 24. testmode runs at 500 pS, and the law was calibrated again on it. The
+  choice is empirical, and a change to the circuit can call for another value.
+
 The RE3 fault stalled the model's tone runs
   With RE3 planted at twice its length, the input stage's 2.5 ns tone run at fast_hot took
   459 s in the fault check of the first CI run with the model (clean-clone ``.ci/run`` of commit
