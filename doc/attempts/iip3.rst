@@ -246,7 +246,8 @@ device is in soft saturation. Its Cbc stays within 10 % of the zero-bias value t
 ``vbc_q3_max_slow_cold`` and ``vbc_q4_max_slow_cold`` hold both at 0.3 V or less. The cascode's
 base and RL2 did not move IIP3 by more than 0.01 dB, as Q4's base did not in the first cut. Over
 the ten mismatch samples at slow_hot S21 is 13.18 dB at worst. The supply power at tt with the
-detector on is 25.45 mW (``signoff sim signoff/uwb_lna.toml testmode --corner tt``), and POWER_SAMPLES over the ten tt mismatch samples.
+detector on is 25.45 mW (``signoff sim signoff/uwb_lna.toml testmode --corner tt``), and 23.76 to 25.63 mW over
+nine of the ten tt mismatch samples with testmode at 100 pS gmin (sample 5 did not converge there).
 
 Why the row is out of reach here
 --------------------------------
