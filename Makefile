@@ -39,7 +39,8 @@ layout: $(GDS)
 build/gds/%.gds: layout/%.py layout/common.py build/xschem/%.spice
 	@mkdir -p build/gds
 	@rm -f $@
-	$(KLAYOUT) -r layout/$*.py
+	@# the kit's PCells write a fixed file name in TMPDIR, so runs side by side each get their own
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -r layout/$*.py; status=$$?; rm -rf $$scratch; exit $$status
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
 
 # each block bench loads its stage with the other stage as drawn
