@@ -101,10 +101,6 @@ def device_nodes(netlist_text, path):
     raise DataError(f"{path}: not in the netlist")
 
 
-def q3_nodes(netlist_text):
-    return device_nodes(netlist_text, Q3)
-
-
 def vbc_max(directory, filename, base, collector):
     """Greatest base-collector voltage over the run; positive is forward bias."""
     vectors = [f"v({base})", f"v({collector})"]

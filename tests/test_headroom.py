@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from conftest import CELLS, DECK, printed_figures, run_post, truncate_last_line, write_wrdata_file
-from lna.headroom import Q4, check_copies, device_nodes, q3_nodes
+from lna.headroom import Q3, Q4, check_copies, device_nodes
 from lna.netlist import npn_devices, probes, unprobed
 from lna.spice_data import DataError
 
@@ -168,7 +168,7 @@ def test_post_fails_without_the_open_reference_case(tmp_path):
 
 
 def test_q3_is_found_through_the_hierarchy():
-    assert q3_nodes(IP_CELLS + IP_DECK) == ("xdut.b3", "xdut.c3")
+    assert device_nodes(IP_CELLS + IP_DECK, Q3) == ("xdut.b3", "xdut.c3")
 
 
 def test_cascode_is_found_through_the_hierarchy():
