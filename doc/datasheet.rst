@@ -208,17 +208,17 @@ Figures from the block configurations and from runs outside CI:
      - Value
      - Run
    * - IIP3 at 6 GHz, two tones at 5.9 and 6.1 GHz, -30 dBm each
-     - -11.13 dBm at tt, -12.71 dBm at slow_cold (extracted (RC))
-     - ``make iip3`` on the layout of commit 5b1e7dd
+     - -10.67 dBm at tt, -12.26 dBm at slow_cold (extracted (RC))
+     - ``make iip3`` on the circuit and layout of commit 9ec4547
    * - S11 of the input stage alone
-     - -7.70 dB worst (slow_hot, extracted (RC))
+     - -7.64 dB worst (slow_hot, extracted (RC))
      - ``signoff run signoff/lna_input_stage.toml`` in the same ``.ci/run``, SIGNOFF PASS
    * - S22 of the output stage alone
-     - -8.95 dB worst (slow_hot, extracted (RC))
+     - -9.22 dB worst (slow_hot, extracted (RC))
      - ``signoff run signoff/lna_output_stage.toml`` in the same ``.ci/run``, SIGNOFF PASS
    * - Noise figure of the output stage alone from 50 ohm, greatest in band
-     - 7.55 dB at tt, 8.84 dB at slow_hot (extracted (RC)), against the plan's 4.5 dB; pending
-     - ``signoff sim`` of ``stage2_noise`` at the four corners, layout of commit 5b1e7dd
+     - 7.54 dB at tt, 8.83 dB at slow_hot (extracted (RC)), against the plan's 4.5 dB; pending
+     - ``stage2_noise`` in the same ``.ci/run``, at the four corners
    * - Series resistance of the input stage's connections: CIN to Q1's bases; Q1's emitters to
        RE1; CE1 to the emitters and to RE1's foot; CF1 to RF1; any drawn VSS terminal to VSS
      - 0.213, 0.136, 0.128, 0.269, 0.549 and 0.201 ohm against 1, 0.2, 1, 1, 1 and 0.5 ohm
@@ -234,10 +234,10 @@ Figures from the block configurations and from runs outside CI:
      - ``paths`` bench of ``signoff/lna_output_stage.toml``, SIGNOFF PASS
 
 The IIP3 row misses its limit at tt, slow_cold and slow_hot and stands in ``signoff/pending``,
-with three attempts in ``doc/attempts/iip3.rst``. The crossings of the specification's ranges
+with six attempts and the bound in ``doc/attempts/iip3.rst``. The crossings of the specification's ranges
 that no locked corner covers are in the design notes. One of them, slow HBTs with fast
-resistors and capacitors at 2.25 V and 85 C, gives 12.38 dB of S21 (``make crossings``, extracted
-(RC)) and also stands in ``signoff/pending``.
+resistors and capacitors at 2.25 V and 85 C, gives 12.31 dB of S21 (``make crossings``' S-parameter
+part on the circuit of commit 9ec4547, extracted (RC)) and also stands in ``signoff/pending``.
 
 Model
 -----
@@ -318,7 +318,7 @@ a few thousandths of a dB, because both see the same blocks. Its IIP3 is held to
 the core (bias, both RC-extracted stages, idle detector and multiplexer) by the row
 ``model_iip3_agreement`` at tt: -10.80 against -10.65 dBm, and -12.37 against -12.24 dBm at
 slow_cold (``signoff sim signoff/uwb_lna.toml model_twotone --corner tt,slow_cold``, the circuit
-of issue 13's attempt 6). The model reads low by 0.1 to 0.2 dB because the input stage's own
+of commit 9ec4547). The model reads low by 0.1 to 0.2 dB because the input stage's own
 second-order routes are seen at DC in the single-tone runs and at the 200 MHz beat in the
 two-tone. With the third-order term alone it read 0.6 to 1.0 dB high, because at -30 dBm a tone
 a fifth-order term already lowers the intercept (``doc/attempts/iip3.rst``).
@@ -339,7 +339,7 @@ Curves
 .. figure:: img/iip3.png
 
    IIP3 over the band from the model at tt and slow_cold (``make iip3-sweep`` on the circuit of
-   issue 13's attempt 6, schematic stages, read at -30 dBm a tone).
+   commit 9ec4547, schematic stages, read at -30 dBm a tone).
 
 .. figure:: img/testpin.png
 

@@ -623,7 +623,8 @@ Test-pin law's tracking at slow_hot grew with the redraw
   With the core redrawn and the law calibrated again on it (``make calibrate``), the law's rms
   error over the ten slow_hot samples is 0.32 dB against an S21 spread of 0.19 dB (0.18 against
   0.19 dB at tt), where the capacitance-only run of d35513b gave 0.25 against 0.20 dB. The worst
-  sample reads 0.55 dB off, within the 1 dB row. The redraw moved RE1's drawn resistance and
+  sample reads 0.55 dB off, within the 1 dB row. With Q3 at 5.4 mA and the law calibrated again
+  (clean-clone ``.ci/run`` of 5258c5e) it is 0.33 against 0.19 dB at slow_hot, 0.56 dB worst. The redraw moved RE1's drawn resistance and
   with it the current-sense reading (15.1 against 14.7 mV at tt); the cause of the larger error
   at slow_hot has not been analysed, and the row stands in ``signoff/pending``
   (clean-clone ``.ci/run`` of f5c0a88).
@@ -651,24 +652,30 @@ Starving the follower to fund Q3 cost IIP3
   that circuit. The cause was not analysed further. Q2 stays at 0.8 mA.
 
 Open in this revision
-  The ``signoff run`` in the clean-clone ``.ci/run`` of commit f5c0a88 (RC extraction of the
-  redrawn core) meets every locked row except iip3, both block configurations end in SIGNOFF
-  PASS with every path row met, and all five planted faults are caught, the new
-  ``cin_via_default`` by ``nf_max``. IIP3 from the model is -10.52 dBm at tt, -10.25 dBm at
-  slow_hot and -11.71 dBm at slow_cold, and -9.26 dBm (met) at fast_hot, with three attempts in
-  ``doc/attempts/iip3.rst``. The slow-HBT crossing with fast passives (12.38 dB of S21, ``make
-  crossings``) and the test-pin law's tracking at slow_hot (0.32 dB rms against a 0.19 dB
-  spread) stay open. The output stage's own NF row (7.23 to 8.84 dB against 4.5 dB) is pending.
-  The thinnest margins are S11 at slow_hot (-7.70 dB against -7 dB), S21 at slow_hot (13.57 dB,
-  13.24 dB worst over ten samples, against 13 dB) and delta at fast_hot (0.958 against 1). The
-  multiplexer rows, now to 20 uV from the blocks' own sources, settle in 58.5 ns worst against
-  100 ns. Outside CI: ``make ground`` sets the application condition at 70 pH, and ``make
-  rc-high`` gives 13.07 dB of S21 at slow_hot with the kit's high-resistance vias.
+  The ``signoff run`` in the clean-clone ``.ci/run`` of commit 5258c5e (RC extraction of the
+  redrawn core, Q3 at 5.4 mA) meets every locked row except iip3, both block configurations end
+  in SIGNOFF PASS with every path row met, and all five planted faults are caught. IIP3 from the
+  model is -10.80 dBm at tt, -10.67 dBm at slow_hot and -12.37 dBm at slow_cold, and -9.21 dBm
+  (met) at fast_hot, with six attempts and the bound in ``doc/attempts/iip3.rst``; the model is
+  0.15 dB from the core's two-tone at tt (``model_iip3_agreement``). The slow-HBT crossing with
+  fast passives (12.31 dB of S21, ``make crossings``' S-parameter part on the circuit of commit
+  9ec4547) and the test-pin law's tracking at slow_hot (0.33 dB rms against a 0.19 dB spread)
+  stay open. The output stage's own NF row (7.23 to 8.83 dB against 4.5 dB) is pending. The
+  thinnest margins are S11 at slow_hot (-7.64 dB against -7 dB), S21 at slow_hot (13.50 dB,
+  13.18 dB worst over ten samples, against 13 dB), Q3's base-collector at slow_cold (0.267 V
+  against 0.3 V) and delta at fast_hot (0.958 against 1). The supply power at tt is 25.50 mW, and
+  one of the ten tt mismatch samples draws 26.37 mW; the specification states the power at
+  typical only. testmode's operating points converge under KLU only with gmin at 500 pS, a value
+  found by trial on CI's decks; the self-heating limiter's NaN under KLU, which it covers, is not
+  mended (above). The multiplexer rows settle in 58.5 ns worst against 100 ns. Outside CI:
+  ``make ground`` sets the application condition at 70 pH, and ``make rc-high`` gives 13.01 dB of
+  S21 at slow_hot with the kit's high-resistance vias (circuit of commit 9ec4547).
 
 CPU time
-  The clean-clone ``.ci/run`` of commit f5c0a88 took 25.4 minutes of wall time on eight cores
-  with nothing else running, with 22.9 minutes of spec check and 1.9 minutes for the four
-  whole-IP faults (the fifth runs in the input stage's configuration, beside them). Every bench runs on the RC extraction: a testmode run at tt took 281 s on it
+  The clean-clone ``.ci/run`` of commit 5258c5e took 25.8 minutes of wall time on eight cores
+  with nothing else running, with 22.9 minutes of spec check and 2.2 minutes for the four
+  whole-IP faults (the fifth runs in the input stage's configuration, beside them). That of
+  f5c0a88, before the model's two-tone bench and the headroom rows, took 25.4 minutes. Every bench runs on the RC extraction: a testmode run at tt took 281 s on it
   and 280 s on the capacitance-only extraction, run side by side (``signoff sim``), so no bench
   was kept on the capacitance-only extraction. The clean-clone ``.ci/run`` of commit a19df66,
   whose code differs only in a tidier ``lna.paths`` and gives every figure the same to the

@@ -168,8 +168,8 @@ item stands in ``signoff/pending``.
      - Both stages drawn again around via arrays that fill each overlap, TopVia1 arrays under the
        MIM straps, short wide emitter and ground straps. Both core cells are extracted with
        resistance (``parasitics = "rc"``) for every bench. Extracted with resistance the core
-       gives 13.57 dB of S21 and 4.46 dB of NF at slow_hot (clean-clone ``.ci/run`` of commit
-       f5c0a88, extracted (RC)).
+       gives 13.50 dB of S21 and 4.46 dB of NF at slow_hot (clean-clone ``.ci/run`` of commit
+       5258c5e, extracted (RC)).
      - Every S-parameter, noise, stability and model row and ``s21_min_mismatch_slow_hot`` on
        the RC extraction at every corner in CI; the path rows of both block configurations
        (``paths`` bench, ``lna.paths``, tests in ``tests/test_paths.py``); the planted fault

@@ -111,6 +111,10 @@ def cells(row, measured):
     shown = [number(typical) if typical is not None else ""]
     for item in (least, greatest):
         shown.append(f"{number(item[1])} ({item[0]})" if item and len(corners) > 1 else "")
+    if len(corners) == 1 and typical is None:
+        # A row run at one corner other than tt goes in the column that its limit binds.
+        where, value = corners[0]
+        shown[2 if "max" in row else 1] = f"{number(value)} ({where})"
     return shown + [mismatch]
 
 

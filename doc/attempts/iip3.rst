@@ -246,8 +246,11 @@ device is in soft saturation. Its Cbc stays within 10 % of the zero-bias value t
 ``vbc_q3_max_slow_cold`` and ``vbc_q4_max_slow_cold`` hold both at 0.3 V or less. The cascode's
 base and RL2 did not move IIP3 by more than 0.01 dB, as Q4's base did not in the first cut. Over
 the ten mismatch samples at slow_hot S21 is 13.18 dB at worst. The supply power at tt with the
-detector on is 25.45 mW (``signoff sim signoff/uwb_lna.toml testmode --corner tt``), and 23.76 to 25.63 mW over
-nine of the ten tt mismatch samples with testmode at 100 pS gmin (sample 5 did not converge there).
+detector on is 25.50 mW in the clean-clone ``.ci/run`` of commit 5258c5e (25.45 mW in an earlier
+``signoff sim signoff/uwb_lna.toml testmode --corner tt`` of the same circuit), which leaves
+0.50 mW. Over the ten tt mismatch samples of that run it is 23.81 to 26.37 mW: nine leave 0.31 to
+2.19 mW, and sample 10 is 0.37 mW above 26 mW. The specification states the power at typical
+only, and the row is met there.
 
 Why the row is out of reach here
 --------------------------------
@@ -258,9 +261,10 @@ current (16 dB a decade), and at slow_cold from -12.70 to -12.24 dBm between 4.3
 7.6 dB a natural log. So -10 dBm needs 5.94 mA at tt and 6.18 mA at slow_cold.
 
 At tt the supply power rose by 0.90 mW for attempt 6's 0.35 mA, 2.6 mW for each mA of Q3, with Q2,
-Q1, the detector and the bias as they are. From attempt 6's 25.45 mW, 5.94 mA costs 26.8 mW,
-above the 26 mW limit before any margin for mismatch, and 26 mW allows at most 5.62 mA (about
--10.39 dBm in the core two-tone). The power row
+Q1, the detector and the bias as they are. From attempt 6's 25.50 mW, 5.94 mA costs 26.9 mW,
+above the 26 mW limit before any margin for mismatch, and 26 mW allows at most 5.60 mA (about
+-10.41 dBm in the core two-tone). Mismatch already takes one tt sample of ten 3.4 % above the
+nominal power and 1.4 % above the limit (above). The power row
 does not hold in the cold, so slow_cold may draw more, but it needs 6.18 mA there, 1.14 times
 the tt current, where the replica gives 0.85 times. A flat reference lifts that ratio to only
 about 0.9 (attempt 4), because the replica's own VT ln(rho) is PTAT, and a ratio above 1 with
