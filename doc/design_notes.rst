@@ -322,6 +322,15 @@ Crossings outside the locked corners
   table; VCE 1.35 V at fast_cold and 1.06 V at fast_hot_low. The level shifters switch within
   3.8 ns at shifter_stress.
 
+  With Q3 at 5.4 mA, the cascode base at 0.72 of VCCA and RL2 at 135 ohm (circuit of commit
+  9ec4547), the S-parameter part gives 12.31 dB of S21 at the slow-HBT crossing, and the
+  headroom part (commit 251049c) again 1.35 V of VCE at fast_cold and 1.06 V at fast_hot_low.
+  Under the tone, Q3's and Q4's base-collector peaks are -0.20 and 0.22 V at fast_cold and 0.10
+  and 0.34 V at fast_hot_low (ff, 2.25 V, 85 C). Q4's 0.34 V is inside the 0.4 V to which an
+  npn13G2 stays on its Early line at 85 C (``doc/attempts/iip3.rst``), so it is not in soft
+  saturation; no row covers this crossing. The level-shifter part was not run again: no change
+  since 5b1e7dd reaches the shifters.
+
 Output stage alone from 50 ohm
   The ``stage2_noise`` bench (the output stage alone, driven from a noiseless 50 ohm source,
   extracted core) gives 7.50 dB at tt and 8.78 dB at slow_hot, greatest in band (``signoff
