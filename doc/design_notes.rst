@@ -324,7 +324,7 @@ Crossings outside the locked corners
 
   With Q3 at 5.4 mA, the cascode base at 0.72 of VCCA and RL2 at 135 ohm (circuit of commit
   9ec4547), the S-parameter part gives 12.31 dB of S21 at the slow-HBT crossing, and the
-  headroom part (commit 251049c) again 1.35 V of VCE at fast_cold and 1.06 V at fast_hot_low.
+  headroom part (commit 251049c, extracted (RC) core, schematic bias) again 1.35 V of VCE at fast_cold and 1.06 V at fast_hot_low.
   Under the tone, Q3's and Q4's base-collector peaks are -0.20 and 0.22 V at fast_cold and 0.10
   and 0.34 V at fast_hot_low (ff, 2.25 V, 85 C). Q4's 0.34 V is inside the 0.4 V to which an
   npn13G2 stays on its Early line at 85 C (``doc/attempts/iip3.rst``), so it is not in soft

@@ -208,7 +208,8 @@ item stands in ``signoff/pending``.
        redrawn core, extracted (RC)), and the model reads above the two-tone of the same circuit.
      - moderate
      - The cascode's base divider at 0.72 of VCCA and RL2 at 135 ohm share the stack's forward
-       bias between Q3 and Q4 at 2.25 V. The model's stages are fitted and cascaded to the fifth
+       bias between Q3 and Q4 at 2.25 V and -20 C (0.27 V each under the tone). At ff, 2.25 V and
+       85 C Q4 takes 0.34 V, inside its Early-line range there (``make crossings``, no row). The model's stages are fitted and cascaded to the fifth
        order and read at the test's level, and a two-tone of the core runs beside it.
      - ``vbc_q3_max_slow_cold`` and ``vbc_q4_max_slow_cold`` (``headroom`` at 2.25 V and -20 C,
        at most 0.3 V), and ``model_iip3_agreement`` (``model_twotone`` at tt, within 0.5 dB).

@@ -118,7 +118,7 @@ C {sg13g2_pr/cap_cmim.sym} 1700 100 0 0 {name=CD1 model=cap_cmim w=40e-6 l=40e-6
 C {lab_pin.sym} 1700 70 0 0 {name=l78 sig_type=std_logic lab=VCAS1}
 C {lab_pin.sym} 1700 130 0 0 {name=l79 sig_type=std_logic lab=VSS}
 T {2.4 pF AC ground} 1740 80 0 0 0.2 0.2 {}
-T {divider at 0.72: Q3 and Q4 share the forward bias at 2.25 V, near 0.2 V each} 1940 -170 0 0 0.2 0.2 {}
+T {divider at 0.72 of VCCA above one Vbe: at 2.25 V and -20 C Q3 and Q4 share the forward bias, about 0.27 V each under the tone} 1940 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1900 -150 0 0 {name=RD2A w=1e-6 l=53.695e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 -180 0 0 {name=l80 sig_type=std_logic lab=VCCA}
 C {lab_pin.sym} 1900 -120 0 0 {name=l81 sig_type=std_logic lab=VCAS2}

@@ -57,7 +57,7 @@ T {cascode, Nx=6 keeps OUT light} 640 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 -250 0 0 {name=RL2 w=4e-6 l=1.84e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -280 0 0 {name=l33 sig_type=std_logic lab=VCCA}
 C {lab_pin.sym} 600 -220 0 0 {name=l34 sig_type=std_logic lab=OUT}
-T {135 ohm: Q3's current reaches the load, and OUT stays within 0.3 V of VCAS2 at 2.25 V} 640 -270 0 0 0.2 0.2 {}
+T {135 ohm: Q3's current reaches the load; at 2.25 V and -20 C VCAS2 stays within 0.3 V above OUT} 640 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RF2 w=2e-6 l=2.28e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l35 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 900 30 0 0 {name=l36 sig_type=std_logic lab=F2}

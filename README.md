@@ -63,8 +63,8 @@ simulations of the same corner.
 
 The IIP3 row misses at tt, slow_cold and slow_hot and stands in `signoff/pending` with six
 attempts and the bound in `doc/attempts/iip3.rst`. Over the ten tt mismatch samples of the same
-run the supply power is 23.81 to 26.37 mW: one sample is above 26 mW, which the specification
-states at typical only. Five planted faults run in CI: RF1 at half its width (S11), RE3 at
+run the supply power is 23.81 to 26.37 mW (schematic bias, extracted (RC) core): one sample is
+above 26 mW, which the specification states at typical only. Five planted faults run in CI: RF1 at half its width (S11), RE3 at
 twice its length (the model's S21), the via array between E1 and RE1 left out of the input
 stage's layout (LVS of its block configuration), the via array under CIN's strap left at the kit
 via stack's defaults, which only the RC extraction sees (NF), and a break-before-make in the
