@@ -23,6 +23,9 @@ def measure(bench, directory):
     if bench == "powerup":
         from lna import powerup
         return powerup.figures(directory)
+    if bench == "iref_off":
+        from lna import powerup
+        return powerup.iref_off_figures(directory)
     if bench == "testmode":
         from lna import testmode
         return testmode.figures(directory)
@@ -35,7 +38,7 @@ def measure(bench, directory):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lna.post", description=__doc__)
-    parser.add_argument("bench", choices=("sparam", "noise", "stability", "function", "headroom", "powerup", "twotone", "testmode"))
+    parser.add_argument("bench", choices=("sparam", "noise", "stability", "function", "headroom", "powerup", "iref_off", "twotone", "testmode"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."),
                         help="run folder holding the wrdata files (default $SIGNOFF_DIR, else here)")
     args = parser.parse_args(argv)

@@ -1,4 +1,4 @@
-"""Largest VCE, test-pin voltage and switch drive over the power-up cases."""
+"""Largest VCE, test-pin voltage and switch drive over the power-up cases, and VCE as IREF goes."""
 
 from pathlib import Path
 
@@ -9,6 +9,8 @@ from lna.netlist import probes
 from lna.spice_data import DataError, read_wrdata
 
 CASES = ("iref_step", "vcc_ramp", "vdd_first", "vcc_first")
+IREF_OFF_FILE = "iref_off.dat"
+VCE_LIMIT = 1.5
 PROBE_DECK = Path("benches/headroom.sp")
 PREFIX = "xdut.xip."
 
@@ -41,29 +43,66 @@ def column(data, name, label):
 
 def case_figures(data, label, pairs):
     """Largest VCE, largest TEST voltage and largest on-drive of any switch gate in one case."""
-    vce = []
-    for collector, emitter in pairs:
-        value = column(data, node(collector), label)
-        if emitter != "0":
-            value = value - column(data, node(emitter), label)
-        vce.append(np.max(value))
     supply = column(data, "v(vcc)", label)
     drive = [column(data, node(PREFIX + gate), label) for gate in NMOS_GATES]
     drive += [supply - column(data, node(PREFIX + gate), label) for gate in PMOS_GATES]
     return {
-        "vce": float(max(vce)),
+        "vce": float(np.max(largest_vce(data, label, pairs))),
         "test": float(np.max(np.abs(column(data, "v(test)", label)))),
         "drive": float(max(np.max(value) for value in drive)),
     }
 
 
-def figures(directory, probe_deck=PROBE_DECK):
+def probe_pairs(directory, probe_deck):
     probe_deck = Path(probe_deck)
     if not probe_deck.is_file():
         raise DataError(f"{probe_deck}: file not found")
     probe_text = probe_deck.read_text()
     names = probe_names(directory, probe_text)
-    pairs = sorted({probes(probe_text)[name] for name in names})
+    return sorted({probes(probe_text)[name] for name in names})
+
+
+def largest_vce(data, label, pairs):
+    """The largest VCE of any probed device at each time point."""
+    largest = None
+    for collector, emitter in pairs:
+        value = column(data, node(collector), label)
+        if emitter != "0":
+            value = value - column(data, node(emitter), label)
+        largest = value if largest is None else np.maximum(largest, value)
+    return largest
+
+
+def time_above(time, value, limit):
+    """Total time over which value stands above limit, taking the samples as straight segments."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if np.any(np.diff(time) < 0):
+        raise DataError("time does not increase")
+    start, end = value[:-1], value[1:]
+    step = np.diff(time)
+    over_start, over_end = start > limit, end > limit
+
+    # a segment that crosses the limit counts from or to its crossing
+    span = np.where(over_start != over_end, np.abs(end - start), 1.0)
+    crossing = np.where(over_start, start - limit, end - limit) / span
+    fraction = np.where(over_start & over_end, 1.0, np.where(over_start != over_end, crossing, 0.0))
+    return float(np.sum(step * fraction))
+
+
+def iref_off_figures(directory, probe_deck=PROBE_DECK):
+    """Largest VCE of any npn13G2, and how long it stands above 1.5 V, as IREF goes and comes back."""
+    pairs = probe_pairs(directory, probe_deck)
+    data = read_case(Path(directory) / IREF_OFF_FILE)
+    largest = largest_vce(data, IREF_OFF_FILE, pairs)
+    return {
+        "vce_max_v": float(np.max(largest)),
+        "vce_over_limit_us": 1e6 * time_above(data.scale, largest, VCE_LIMIT),
+    }
+
+
+def figures(directory, probe_deck=PROBE_DECK):
+    pairs = probe_pairs(directory, probe_deck)
 
     found = {}
     for case in CASES:

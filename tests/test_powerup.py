@@ -110,3 +110,57 @@ def test_post_prints_nothing_without_data(tmp_path):
     (tmp_path / "run.sp").write_text(RUN)
     result = run_post("powerup", tmp_path)
     assert result.returncode != 0 and result.stdout == ""
+
+
+def write_iref_off(directory, collector, emitter, drop=None):
+    columns = {"v(xdut.n1)": collector, "v(q)": emitter}
+    if drop:
+        del columns[drop]
+    (directory / "run.sp").write_text(RUN)
+    (directory / "cells.spice").write_text(CELLS)
+    (directory / "probes.sp").write_text(PROBES)
+    write_wrdata_file(directory / powerup.IREF_OFF_FILE, "time", TIME, list(columns.items()))
+
+
+def iref_off(directory):
+    return powerup.iref_off_figures(directory, directory / "probes.sp")
+
+
+def test_iref_off_time_above_limit_of_a_known_pulse(tmp_path):
+    # a triangle of 2.0 V and 0.2 us half-width stands above 1.5 V for 0.05 us on each side
+    write_iref_off(tmp_path, 0.2 + pulse(2.0, 1e-6), np.full_like(TIME, 0.2))
+    result = iref_off(tmp_path)
+    assert result["vce_max_v"] == pytest.approx(2.0, abs=1e-6)
+    assert result["vce_over_limit_us"] == pytest.approx(0.1, abs=1e-6)
+
+
+@pytest.mark.parametrize("leaf_peak, mid_peak", [(1.9, 1.6), (1.6, 1.9)])
+def test_iref_off_takes_the_larger_device_in_either_order(tmp_path, leaf_peak, mid_peak):
+    emitter = pulse(mid_peak, 2e-6)
+    write_iref_off(tmp_path, emitter + pulse(leaf_peak, 1e-6), emitter)
+    assert iref_off(tmp_path)["vce_max_v"] == pytest.approx(max(leaf_peak, mid_peak), abs=1e-6)
+
+
+def test_iref_off_within_limit_has_no_time_above(tmp_path):
+    write_iref_off(tmp_path, 0.2 + pulse(1.2, 1e-6), np.full_like(TIME, 0.2))
+    assert iref_off(tmp_path)["vce_over_limit_us"] == 0.0
+
+
+def test_iref_off_missing_file_fails(tmp_path):
+    write_iref_off(tmp_path, np.ones_like(TIME), np.zeros_like(TIME))
+    (tmp_path / powerup.IREF_OFF_FILE).unlink()
+    with pytest.raises(DataError, match="file not found"):
+        iref_off(tmp_path)
+
+
+def test_iref_off_missing_node_fails(tmp_path):
+    write_iref_off(tmp_path, np.ones_like(TIME), np.zeros_like(TIME), drop="v(q)")
+    with pytest.raises(DataError, match=r"v\(q\) was not saved"):
+        iref_off(tmp_path)
+
+
+def test_iref_off_truncated_file_fails(tmp_path):
+    write_iref_off(tmp_path, np.ones_like(TIME), np.zeros_like(TIME))
+    truncate_last_line(tmp_path / powerup.IREF_OFF_FILE)
+    with pytest.raises(DataError, match="truncated"):
+        iref_off(tmp_path)
