@@ -56,8 +56,13 @@ Pins
      - input
      - test mode, sampled on the rising edge of CLK
 
-The core supply is switched by an hv PMOS header that is on only while IREF flows, so the
-amplifier draws no current and no npn13G2 holds a supply across it without the reference.
+The core supply is switched by an hv PMOS header that is on only while IREF flows. A sense
+transistor on the IREF pin trips when the reference falls to about half its value, drives the
+header's gate to VCC and discharges VCCA, which is below 1 V 50 to 67 ns after the reference
+starts to fall. Without the reference the IP draws under 20 nA from VCC. Taking IREF away with
+VCC at 2.75 V, in 100 ns or in 1 ns, leaves every npn13G2 within 1.49 V (fast transistors at
+-20 C; ``signoff sim`` of the ``iref_off`` bench at 2.75 V, -20 and 85 C with typical, slow and
+fast transistors, circuit of commit 00d79a1, extracted (RC) core and schematic bias).
 
 Operating conditions
 --------------------
@@ -100,16 +105,22 @@ Application condition: ground and supply inductance
 
 The output stage's signal current returns through the same VSS that the input is referred to,
 so inductance between the IP's VSS and the ground of the RF ports feeds the output back to the
-input. **The inductance from the IP's VSS to the ports' ground, and the same in VCC, must stay at
-or below 70 pH each.** Up to that value the S21, S11, S22, K and delta rows hold at tt and
-fast_hot; at 80 pH K falls to 0.78 at fast_hot. The phase-margin rows were not run with the
-inductors. A single bond wire is near 1 nH, so VSS needs
-many parallel bonds, a flip-chip bump or a ground shared on chip with the ports' return.
+input. **With up to 70 pH from the IP's VSS to the ports' ground, and the same in VCC, the S21,
+S11, S22, K and delta rows hold at tt and fast_hot only. At 70 pH K falls below 1 with fast or
+typical transistors at -20 C, and no bound has been established over every crossing of supply,
+temperature and process.** With 70 pH in each, K is 0.57 with fast transistors at 2.75 V and
+-20 C, 0.65 with fast transistors at 2.25 V and -20 C and 0.98 with typical transistors at
+2.75 V and -20 C. With 50 pH the same cases give 1.62, 1.77 and 2.10 (``signoff sim
+benches/outside_ci.toml ground --at lgnd=50p,70p`` at fast_cold and at tt with 2.75 V and -20 C,
+circuit of commit 00d79a1, RC extraction of the core). The phase-margin rows were not run with
+the inductors. A single bond wire is near 1 nH, so VSS needs many parallel bonds, a flip-chip
+bump or a ground shared on chip with the ports' return.
 
 ``make ground`` (outside CI, RC extraction of the core, the IP's own decoupling only) puts an
 inductor in VSS and one in VCC and runs 20, 50, 100 and 200 pH; the same bench ran at 0 (1 fH),
-60, 70 and 80 pH with ``signoff sim benches/outside_ci.toml ground --at lgnd=...``. Least K,
-greatest S11 and S22 and greatest magnitude of delta, each the worse of tt and fast_hot:
+60, 70 and 80 pH with ``signoff sim benches/outside_ci.toml ground --at lgnd=...``. The table
+gives the least K, greatest S11 and S22 and greatest magnitude of delta, each the worse of tt
+and fast_hot only. It holds no bound for the cold crossings, where K falls below 1 at 70 pH:
 
 .. list-table::
    :header-rows: 1
@@ -388,9 +399,24 @@ which is 85 ns after EN_DET rose, and the current sense from 100 to 110 ns after
 10. The detector wakes within 60 ns of its enable at every corner (``detector`` bench,
 schematic).
 
-The detector follows VT ln I0(A/VT) for a tone of amplitude A at its base. The tester inverts
-this law at the test temperature, scales its zero level and gain by the current-sense
-reading, and takes one constant, the conversion gain, from a single calibration at typical
-(``make calibrate``, which writes ``lna/testpin_cal.json``). The detector's no-tone output is
-1.6 mV at tt, set by a copy mirror of 5 over 21 degenerated units, so that the current-sense
-reading moves the prediction by only about 0.03 dB for each percent of Q1's own current error.
+The detector follows VT ln I0(A/VT) for a tone of amplitude A at its base, and a converting
+pair of arrays in the ratio 4 to 1 turns that shift into the reading. The tester's law is the
+pair's equation. With VT = kT/q at the test temperature, s the current-sense reading over its
+calibration value and A0 the amplitude of the -30 dBm tone into 50 ohm (10 mV), the pair's
+fraction u and the reading V01 obey
+
+.. code-block:: text
+
+   VT ln((1 + u) / (1 - u/4)) + 1.25 s W u  =  VT ln I0(t A0 10^(S21/20) / VT)
+   V01  =  s Z + 1.25 G s W u
+
+so the tester solves the second line for u and the first for S21. The detector bench fixes the
+tap ratio t (0.848), the pair's degeneration voltage W (36.5 mV) and the zero level Z (1.69 mV)
+at tt, and the array ratio is set by design. The one calibration at typical sets the
+conversion gain G (0.750) and the current-sense reference (15.23 mV) (``make calibrate``, which
+writes ``lna/testpin_cal.json``). ``predict_s21_db`` in ``lna/testpin.py`` with the constants of
+that file is the reference implementation, and the testmode bench applies it.
+
+The detector's no-tone output is 1.6 mV at tt, set by a copy mirror of 5 over 21 degenerated
+units, so that the current-sense reading moves the prediction by only about 0.03 dB for each
+percent of Q1's own current error.

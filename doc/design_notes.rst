@@ -616,15 +616,19 @@ Output stage alone from 50 ohm, after the redraw
   band (``signoff sim`` of stage2_noise at the four corners, RC extraction). The whole IP's NF
   is met, so the row stands in ``signoff/pending`` with its figures.
 
-Common ground inductance turns the IP unstable above 70 pH
+Common ground inductance of 70 pH turns the IP unstable in the cold
   ``make ground`` puts the same inductance in the IP's VSS and in its VCC, with the IP's own
   decoupling only, and the 50 ohm ports and pads returned to the board's ground (RC extraction
   of the redrawn core). Least K, greatest S11, S22 and magnitude of delta, each the worse of tt
   and fast_hot: 3.08, -7.16 dB, -9.12 dB and 0.958 at 20 pH; 2.27, -8.25 dB, -9.97 dB and 0.958
   at 50 pH; 0.42, -6.28 dB, -8.14 dB and 0.958 at 100 pH; -0.23, -1.41 dB, -3.13 dB and 2.04 at
   200 pH. The same bench at 70 and 80 pH (``signoff sim benches/outside_ci.toml ground --at
-  lgnd=...``) gives K of 1.07 and 0.78 at fast_hot, so the datasheet states 70 pH as the
-  application condition. The output stage's signal current returns through the inductance that
+  lgnd=...``) gives K of 1.07 and 0.78 at fast_hot. The rows therefore hold up to 70 pH at tt
+  and fast_hot only. In the cold K falls below 1 at 70 pH: 0.57 with fast transistors at 2.75 V,
+  0.65 with fast transistors at 2.25 V and 0.98 with typical transistors at 2.75 V, all at
+  -20 C, against 1.62, 1.77 and 2.10 at 50 pH (``signoff sim`` of the same bench at fast_cold
+  and at tt with 2.75 V and -20 C, circuit of commit 00d79a1). No bound has been established
+  over every crossing. The output stage's signal current returns through the inductance that
   the input is referred to; the design was not changed for it, and the differential version is
   the answer. The flatness stretch goal is missed from 20 pH on (1.09 dB at tt).
 
@@ -660,6 +664,23 @@ Starving the follower to fund Q3 cost IIP3
   was (-10.97 against -10.65 dBm, core two-tone, extracted core). The model read 0.54 dB high on
   that circuit. The cause was not analysed further. Q2 stays at 0.8 mA.
 
+Removing IREF left the stacks at VCCA for microseconds
+  With VCC held at 2.75 V and IREF falling to zero in 100 ns, the bias collapsed within about
+  0.2 us, but the header gate rose only through RG against CGS and the soft-start capacitor CM,
+  so MH held VCCA up for 3 to 5 us. The stacks carried no current, their dropping resistors and
+  dividers dropped nothing, and single devices took most of VCCA: 2.35 V on the Widlar output
+  QB, and 10.9 us above 1.5 V (``signoff sim`` of ``iref_off`` at tt and 2.75 V, before the
+  change). The headroom bench takes IREF away only as an operating point, so it never saw this.
+  MSEN, twice MG on half of RSS, now senses the IREF pin against a 75 k pull-up and trips near
+  half the reference. A small inverter and two drivers then turn on MOFF, which pulls the header
+  gate to VCC, and MDIS, which empties VCCA. A first cut with a 150 k pull-up and a single
+  larger first inverter still left 1.55 V on QB for 5 ns with fast transistors at 2.75 V and
+  -20 C after a 1 ns edge, because LOST charged too slowly. With the smaller first stage and
+  half the pull-up, VCCA is below 1 V 50 to 67 ns after IREF starts to fall, and the largest VCE
+  over typical, slow and fast transistors at -20 and 85 C is 1.49 V (fast, -20 C, the thinnest
+  margin) and 1.29 V at best (slow, 85 C) (``signoff sim`` of ``iref_off``, circuit of commit
+  00d79a1, extracted (RC) core). The pull-up draws about 30 uA from VCC while IREF flows.
+
 Open in this revision
   The ``signoff run`` in the clean-clone ``.ci/run`` of commit 5258c5e (RC extraction of the
   redrawn core, Q3 at 5.4 mA) meets every locked row except iip3, both block configurations end
@@ -677,7 +698,8 @@ Open in this revision
   typical only. testmode's operating points converge under KLU only with gmin at 500 pS, a value
   found by trial on CI's decks; the self-heating limiter's NaN under KLU, which it covers, is not
   mended (above). The multiplexer rows settle in 58.5 ns worst against 100 ns. Outside CI:
-  ``make ground`` sets the application condition at 70 pH, and ``make rc-high`` gives 13.01 dB of
+  ``make ground`` shows the rows holding up to 70 pH at tt and fast_hot only, K below 1 at
+  70 pH with fast or typical transistors at -20 C, and no bound over every crossing, and ``make rc-high`` gives 13.01 dB of
   S21 at slow_hot with the kit's high-resistance vias (circuit of commit 9ec4547).
 
 CPU time

@@ -220,3 +220,15 @@ item stands in ``signoff/pending``.
      - The tolerated inductance is stated in the datasheet as an application condition. The
        differential version is the design answer.
      - ``make ground`` (outside CI), recorded in the design notes and the datasheet.
+   * - R15
+     - Removing IREF at 2.75 V left VCCA up 3 to 5 us after the bias fell, with 2.41 V across
+       npn13G2.
+     - serious
+     - A sense on the IREF pin turns the header off and discharges VCCA.
+     - ``vce_max_iref_off`` (``iref_off`` bench).
+   * - R16
+     - The 70 pH ground condition came from tt and fast_hot only. At 70 pH K is 0.57 with fast
+       transistors at 2.75 V and -20 C.
+     - serious (application)
+     - The bound is withdrawn, and the datasheet states where 70 pH holds.
+     - ``signoff sim`` of ``ground`` at the cold crossings, recorded in the datasheet.

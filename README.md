@@ -45,6 +45,7 @@ simulations of the same corner.
 | Largest VCE of any npn13G2 at 2.75 V, modes 00, 01, 10 | at most 1.5 V | 1.28 to 1.37 V (fast_hot) | extracted (RC) core, schematic bias | headroom |
 | Largest VCE at 2.75 V with IREF off, and with the pin open | at most 1.5 V | 0.69 V and 0.38 V worst | extracted (RC) core, schematic bias | headroom |
 | Largest VCE at power-up, 2.75 V (project row) | at most 1.5 V | 1.20 to 1.30 V (fast_hot) | extracted (RC) core, schematic bias | powerup |
+| Largest VCE at 2.75 V as IREF falls in 100 ns, then steps off and on in 1 ns, at -20 and 85 C with typical, slow and fast transistors (project row) | at most 1.5 V | 1.29 V (slow, 85 C) to 1.49 V (fast, -20 C) | extracted (RC) core, schematic bias | iref_off (`signoff sim`, circuit of commit 00d79a1) |
 | Base-collector forward voltage of Q3 and of the cascode Q4 under the tone at 2.25 V and -20 C (project rows) | at most 0.3 V | 0.267 and 0.270 V (slow_cold) | extracted (RC) core, schematic bias | headroom |
 | Test-pin prediction of S21 at 6 GHz | within 1.0 dB | 0 (tt, calibration) to 0.49 dB (slow_cold) | schematic test path | testmode |
 | Same, ten mismatch samples at tt | within 1.0 dB | 0.35 dB worst | schematic test path | testmode |
