@@ -679,7 +679,9 @@ Removing IREF left the stacks at VCCA for microseconds
   half the pull-up, VCCA is below 1 V 50 to 67 ns after IREF starts to fall, and the largest VCE
   over typical, slow and fast transistors at -20 and 85 C is 1.49 V (fast, -20 C, the thinnest
   margin) and 1.29 V at best (slow, 85 C) (``signoff sim`` of ``iref_off``, circuit of commit
-  00d79a1, extracted (RC) core). The pull-up draws about 30 uA from VCC while IREF flows.
+  00d79a1, extracted (RC) core). The pull-up draws about 30 uA from VCC while IREF flows, and
+  the supply power at tt is 25.58 mW against 25.50 mW before (``testmode`` in the clean-clone
+  ``.ci/run`` of 00d79a1).
 
 Open in this revision
   The ``signoff run`` in the clean-clone ``.ci/run`` of commit 5258c5e (RC extraction of the
