@@ -56,13 +56,15 @@ Pins
      - input
      - test mode, sampled on the rising edge of CLK
 
-The core supply is switched by an hv PMOS header that is on only while IREF flows. A sense
-transistor on the IREF pin trips when the reference falls to about half its value, drives the
-header's gate to VCC and discharges VCCA, which is below 1 V 50 to 67 ns after the reference
-starts to fall. Without the reference the IP draws under 20 nA from VCC. Taking IREF away with
-VCC at 2.75 V, in 100 ns or in 1 ns, leaves every npn13G2 within 1.49 V (fast transistors at
--20 C; ``signoff sim`` of the ``iref_off`` bench at 2.75 V, -20 and 85 C with typical, slow and
-fast transistors, circuit of commit 00d79a1, extracted (RC) core and schematic bias).
+The core supply is switched by an hv PMOS header that is on only while IREF flows. Without the
+reference the IP draws under 0.12 uA from VCC 20 us after it has gone. **Removing IREF while VCC is
+at 2.75 V overstresses the npn13G2:** the header gate rises only through its pull-up resistor and
+the soft-start capacitors, so VCCA stays above 1 V for 7 to 9 us after the bias has collapsed, and
+npn13G2 in the bias network and the output stage hold up to 2.39 V collector to emitter, above 1.5
+V for 6 to 8 us. Restoring IREF while VCCA is still up gives up to 2.46 V for under 0.1 us.
+(Typical, slow and fast transistors at -20 and 85 C; ``signoff sim`` of the ``iref_off`` bench,
+extracted (RC) core and schematic bias.) This is the pending row ``vce_max_iref_off``. Power-down
+sequences other than removing IREF at 2.75 V have not been simulated.
 
 Operating conditions
 --------------------

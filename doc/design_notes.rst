@@ -665,23 +665,21 @@ Starving the follower to fund Q3 cost IIP3
   that circuit. The cause was not analysed further. Q2 stays at 0.8 mA.
 
 Removing IREF left the stacks at VCCA for microseconds
-  With VCC held at 2.75 V and IREF falling to zero in 100 ns, the bias collapsed within about
-  0.2 us, but the header gate rose only through RG against CGS and the soft-start capacitor CM,
-  so MH held VCCA up for 3 to 5 us. The stacks carried no current, their dropping resistors and
-  dividers dropped nothing, and single devices took most of VCCA: 2.35 V on the Widlar output
-  QB, and 10.9 us above 1.5 V (``signoff sim`` of ``iref_off`` at tt and 2.75 V, before the
-  change). The headroom bench takes IREF away only as an operating point, so it never saw this.
-  MSEN, twice MG on half of RSS, now senses the IREF pin against a 75 k pull-up and trips near
-  half the reference. A small inverter and two drivers then turn on MOFF, which pulls the header
-  gate to VCC, and MDIS, which empties VCCA. A first cut with a 150 k pull-up and a single
-  larger first inverter still left 1.55 V on QB for 5 ns with fast transistors at 2.75 V and
-  -20 C after a 1 ns edge, because LOST charged too slowly. With the smaller first stage and
-  half the pull-up, VCCA is below 1 V 50 to 67 ns after IREF starts to fall, and the largest VCE
-  over typical, slow and fast transistors at -20 and 85 C is 1.49 V (fast, -20 C, the thinnest
-  margin) and 1.29 V at best (slow, 85 C) (``signoff sim`` of ``iref_off``, circuit of commit
-  00d79a1, extracted (RC) core). The pull-up draws about 30 uA from VCC while IREF flows, and
-  the supply power at tt is 25.58 mW against 25.50 mW before (``testmode`` in the clean-clone
-  ``.ci/run`` of 00d79a1).
+  With VCC held at 2.75 V and IREF falling to zero in 100 ns, the bias collapses within about
+  0.2 us, but the header gate rises only through RG against CGS and the soft-start capacitor CM,
+  so MH holds VCCA up for 7 to 9 us. The stacks carry no current, their dropping resistors and
+  dividers drop nothing, and single devices take most of VCCA: up to 2.39 V on the Widlar output
+  QB, above 1.5 V for 6 to 8 us (``signoff sim`` of ``iref_off``, bias network of this revision, extracted (RC) core). The headroom
+  bench takes IREF away only as an operating point, so it never saw this. A sense on the IREF
+  pin that pulls the header gate to VCC and empties VCCA meets the row (1.49 V at most, commit
+  00d79a1), but then ngspice's operating point of the whole IP fails with fast transistors at
+  2.75 V and 85 C, and the headroom, ``sparam`` and input-stage benches lose that corner: its
+  gmin steps pass through the sense's "IREF lost" state, where the core sits at zero current,
+  and the HBT's self-heating gives a NaN on the way back. Two more attempts, a pull-up fed from
+  the sense's driver and a sense with no action in DC, came to 1.46 to 1.58 V and still failed
+  in three or four of twenty operating points (``doc/attempts/iref_removal.rst``). The bias
+  network stays as it was, the row ``vce_max_iref_off`` is pending, and the datasheet says that
+  removing IREF at 2.75 V overstresses the npn13G2.
 
 Open in this revision
   The ``signoff run`` in the clean-clone ``.ci/run`` of commit 5258c5e (RC extraction of the

@@ -221,10 +221,11 @@ item stands in ``signoff/pending``.
        differential version is the design answer.
      - ``make ground`` (outside CI), recorded in the design notes and the datasheet.
    * - R15
-     - Removing IREF at 2.75 V left VCCA up 3 to 5 us after the bias fell, with 2.41 V across
-       npn13G2.
+     - Removing IREF at 2.75 V leaves VCCA up 7 to 9 us after the bias falls, with up to 2.4 V
+       across npn13G2.
      - serious
-     - A sense on the IREF pin turns the header off and discharges VCCA.
+     - Not mended: a sense that turns the header off met the row but broke the whole IP's
+       operating point at fast_hot; the row is pending (``doc/attempts/iref_removal.rst``).
      - ``vce_max_iref_off`` (``iref_off`` bench).
    * - R16
      - The 70 pH ground condition came from tt and fast_hot only. At 70 pH K is 0.57 with fast

@@ -74,11 +74,12 @@ def largest_vce(data, label, pairs):
 
 
 def time_above(time, value, limit):
-    """Total time over which value stands above limit, taking the samples as straight segments."""
+    """Total time over which value stands above limit, taking the samples as straight segments.
+
+    The time comes from read_wrdata, which already refuses a scale that does not increase.
+    """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
-    if np.any(np.diff(time) < 0):
-        raise DataError("time does not increase")
     start, end = value[:-1], value[1:]
     step = np.diff(time)
     over_start, over_end = start > limit, end > limit

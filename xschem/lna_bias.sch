@@ -402,69 +402,3 @@ C {lab_pin.sym} 2270 1670 0 0 {name=lqb16c sig_type=std_logic lab=WB}
 C {lab_pin.sym} 2230 1700 0 0 {name=lqb16b sig_type=std_logic lab=NA}
 C {lab_pin.sym} 2270 1730 0 0 {name=lqb16e sig_type=std_logic lab=EW}
 C {lab_pin.sym} 2270 1700 0 0 {name=lqb16s sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} -1600 -900 0 0 {name=RLOST w=1e-6 l=288.055e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -1600 -930 0 0 {name=lloss1 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} -1600 -870 0 0 {name=lloss2 sig_type=std_logic lab=LOST}
-T {75 k pull-up: MSEN holds LOST near 0.3 V while IREF flows} -1560 -920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1600 -750 0 0 {name=MSEN l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=2.4p ad=2.4p ps=16.6u pd=16.6u}
-C {lab_pin.sym} -1580 -780 0 0 {name=lloss3 sig_type=std_logic lab=LOST}
-C {lab_pin.sym} -1580 -720 0 0 {name=lloss4 sig_type=std_logic lab=SEN}
-C {lab_pin.sym} -1620 -750 0 0 {name=lloss5 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} -1580 -750 0 0 {name=lloss6 sig_type=std_logic lab=VSS}
-T {twice MG on half RSS: LOST rises once the IREF pin falls below about 0.95 V, near half the reference} -1560 -770 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -1580 -600 0 0 {name=RSEN w=2e-6 l=38.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -1580 -630 0 0 {name=lloss7 sig_type=std_logic lab=SEN}
-C {lab_pin.sym} -1580 -570 0 0 {name=lloss8 sig_type=std_logic lab=VSS}
-T {5 k, half of RSS, so the trip point tracks MG} -1540 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1200 -900 0 0 {name=MI1P l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.45p ad=0.45p ps=3.6u pd=3.6u}
-C {lab_pin.sym} -1180 -930 0 0 {name=lloss9 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} -1180 -870 0 0 {name=lloss10 sig_type=std_logic lab=LOST_N}
-C {lab_pin.sym} -1220 -900 0 0 {name=lloss11 sig_type=std_logic lab=LOST}
-C {lab_pin.sym} -1180 -900 0 0 {name=lloss12 sig_type=std_logic lab=VCC}
-T {small first stage, so LOST charges within a few ns} -1160 -920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1200 -750 0 0 {name=MI1N l=0.45u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.225p ad=0.225p ps=2.1u pd=2.1u}
-C {lab_pin.sym} -1180 -780 0 0 {name=lloss13 sig_type=std_logic lab=LOST_N}
-C {lab_pin.sym} -1180 -720 0 0 {name=lloss14 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -1220 -750 0 0 {name=lloss15 sig_type=std_logic lab=LOST}
-C {lab_pin.sym} -1180 -750 0 0 {name=lloss16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} -900 -900 0 0 {name=MI2P l=0.45u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.6p ad=3.6p ps=24.6u pd=24.6u}
-C {lab_pin.sym} -880 -930 0 0 {name=lloss17 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} -880 -870 0 0 {name=lloss18 sig_type=std_logic lab=DISCH}
-C {lab_pin.sym} -920 -900 0 0 {name=lloss19 sig_type=std_logic lab=LOST_N}
-C {lab_pin.sym} -880 -900 0 0 {name=lloss20 sig_type=std_logic lab=VCC}
-C {sg13g2_pr/sg13_hv_nmos.sym} -900 -750 0 0 {name=MI2N l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.8p ad=1.8p ps=12.6u pd=12.6u}
-C {lab_pin.sym} -880 -780 0 0 {name=lloss21 sig_type=std_logic lab=DISCH}
-C {lab_pin.sym} -880 -720 0 0 {name=lloss22 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -920 -750 0 0 {name=lloss23 sig_type=std_logic lab=LOST_N}
-C {lab_pin.sym} -880 -750 0 0 {name=lloss24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} -600 -900 0 0 {name=MI3P l=0.45u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=3.6p ad=3.6p ps=24.6u pd=24.6u}
-C {lab_pin.sym} -580 -930 0 0 {name=lloss25 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} -580 -870 0 0 {name=lloss26 sig_type=std_logic lab=OFF_N}
-C {lab_pin.sym} -620 -900 0 0 {name=lloss27 sig_type=std_logic lab=DISCH}
-C {lab_pin.sym} -580 -900 0 0 {name=lloss28 sig_type=std_logic lab=VCC}
-C {sg13g2_pr/sg13_hv_nmos.sym} -600 -750 0 0 {name=MI3N l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.8p ad=1.8p ps=12.6u pd=12.6u}
-C {lab_pin.sym} -580 -780 0 0 {name=lloss29 sig_type=std_logic lab=OFF_N}
-C {lab_pin.sym} -580 -720 0 0 {name=lloss30 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -620 -750 0 0 {name=lloss31 sig_type=std_logic lab=DISCH}
-C {lab_pin.sym} -580 -750 0 0 {name=lloss32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} -300 -900 0 0 {name=MOFF l=0.45u w=60u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=18p ad=18p ps=120.6u pd=120.6u}
-C {lab_pin.sym} -280 -930 0 0 {name=lloss33 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} -280 -870 0 0 {name=lloss34 sig_type=std_logic lab=HG}
-C {lab_pin.sym} -320 -900 0 0 {name=lloss35 sig_type=std_logic lab=OFF_N}
-C {lab_pin.sym} -280 -900 0 0 {name=lloss36 sig_type=std_logic lab=VCC}
-T {takes the header gate to VCC within about 10 ns when IREF goes; RG alone needs microseconds} -260 -920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 -750 0 0 {name=MDIS l=0.45u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=12p ad=12p ps=80.6u pd=80.6u}
-C {lab_pin.sym} -280 -780 0 0 {name=lloss37 sig_type=std_logic lab=VCCA}
-C {lab_pin.sym} -280 -720 0 0 {name=lloss38 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -320 -750 0 0 {name=lloss39 sig_type=std_logic lab=DISCH}
-C {lab_pin.sym} -280 -750 0 0 {name=lloss40 sig_type=std_logic lab=VSS}
-T {empties VCCA as the bias falls, because the stacks without current would hold VCCA across single devices} -260 -770 0 0 0.2 0.2 {}

@@ -45,7 +45,7 @@ simulations of the same corner.
 | Largest VCE of any npn13G2 at 2.75 V, modes 00, 01, 10 | at most 1.5 V | 1.28 to 1.37 V (fast_hot) | extracted (RC) core, schematic bias | headroom |
 | Largest VCE at 2.75 V with IREF off, and with the pin open | at most 1.5 V | 0.69 V and 0.38 V worst | extracted (RC) core, schematic bias | headroom |
 | Largest VCE at power-up, 2.75 V (project row) | at most 1.5 V | 1.20 to 1.30 V (fast_hot) | extracted (RC) core, schematic bias | powerup |
-| Largest VCE at 2.75 V as IREF falls in 100 ns, then steps off and on in 1 ns, at -20 and 85 C with typical, slow and fast transistors (project row) | at most 1.5 V | 1.29 V (slow, 85 C) to 1.49 V (fast, -20 C) | extracted (RC) core, schematic bias | iref_off (`signoff sim`, circuit of commit 00d79a1) |
+| Largest VCE at 2.75 V as IREF falls in 100 ns, comes back, and steps off in 1 ns, at -20 and 85 C with typical, slow and fast transistors (project row) | at most 1.5 V | 2.21 V (slow, -20 C) to 2.46 V (fast, 85 C): not met, pending | extracted (RC) core, schematic bias | iref_off (`signoff sim`, bias network of this revision) |
 | Base-collector forward voltage of Q3 and of the cascode Q4 under the tone at 2.25 V and -20 C (project rows) | at most 0.3 V | 0.267 and 0.270 V (slow_cold) | extracted (RC) core, schematic bias | headroom |
 | Test-pin prediction of S21 at 6 GHz | within 1.0 dB | 0 (tt, calibration) to 0.49 dB (slow_cold) | schematic test path | testmode |
 | Same, ten mismatch samples at tt | within 1.0 dB | 0.35 dB worst | schematic test path | testmode |
@@ -63,7 +63,9 @@ simulations of the same corner.
 | IIP3 at 6 GHz, two tones at 5.9 and 6.1 GHz | at least -10 dBm | -10.67 dBm at tt, -12.26 dBm at slow_cold | extracted (RC) core | make iip3 (outside CI, circuit and layout of commit 9ec4547) |
 
 The IIP3 row misses at tt, slow_cold and slow_hot and stands in `signoff/pending` with six
-attempts and the bound in `doc/attempts/iip3.rst`. Over the ten tt mismatch samples of the same
+attempts and the bound in `doc/attempts/iip3.rst`. Removing IREF with VCC at 2.75 V overstresses
+the npn13G2 for several microseconds; that row is pending too, with three attempts in
+`doc/attempts/iref_removal.rst`. Over the ten tt mismatch samples of the same
 run the supply power is 23.81 to 26.37 mW (schematic bias, extracted (RC) core): one sample is
 above 26 mW, which the specification states at typical only. Five planted faults run in CI: RF1 at half its width (S11), RE3 at
 twice its length (the model's S21), the via array between E1 and RE1 left out of the input
