@@ -690,7 +690,10 @@ Open in this revision
   0.15 dB from the core's two-tone at tt (``model_iip3_agreement``). The slow-HBT crossing with
   fast passives (12.31 dB of S21, ``make crossings``' S-parameter part on the circuit of commit
   9ec4547) and the test-pin law's tracking at slow_hot (0.33 dB rms against a 0.19 dB spread)
-  stay open. The output stage's own NF row (7.23 to 8.83 dB against 4.5 dB) is pending. The
+  stay open. The output stage's own NF row (7.23 to 8.83 dB against 4.5 dB) is pending, and so
+  is ``vce_max_iref_off``: removing IREF with VCC at 2.75 V puts 2.21 to 2.46 V across npn13G2
+  for several microseconds (``signoff sim`` of ``iref_off`` on the bias network of commit
+  b150c2d, three attempts in ``doc/attempts/iref_removal.rst``). The
   thinnest margins are S11 at slow_hot (-7.64 dB against -7 dB), S21 at slow_hot (13.50 dB,
   13.18 dB worst over ten samples, against 13 dB), Q3's base-collector at slow_cold (0.267 V
   against 0.3 V) and delta at fast_hot (0.958 against 1). The supply power at tt is 25.50 mW, and
@@ -703,7 +706,9 @@ Open in this revision
   S21 at slow_hot with the kit's high-resistance vias (circuit of commit 9ec4547).
 
 CPU time
-  The clean-clone ``.ci/run`` of commit 5258c5e took 25.8 minutes of wall time on eight cores
+  The clean-clone ``.ci/run`` of commit b150c2d took 54.6 minutes of wall time on eight cores,
+  48.3 of them in the spec check, with the ``iref_off`` bench's 39 us transients at six cases
+  added and a test run of about a minute beside it. The clean-clone ``.ci/run`` of commit 5258c5e took 25.8 minutes of wall time on eight cores
   with nothing else running, with 22.9 minutes of spec check and 2.2 minutes for the four
   whole-IP faults (the fifth runs in the input stage's configuration, beside them). That of
   f5c0a88, before the model's two-tone bench and the headroom rows, took 25.4 minutes. Every bench runs on the RC extraction: a testmode run at tt took 281 s on it

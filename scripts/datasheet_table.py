@@ -49,6 +49,7 @@ SOURCES = {
     "function": "extracted (RC)",
     "headroom": "schematic",
     "powerup": "schematic",
+    "iref_off": "schematic",
     "testmode": "schematic",
     "test_mux": "schematic",
     "model": "model",

@@ -18,7 +18,8 @@ IREF -> lna_bias (core header, PTAT replicas, cascode bases) -> lna_detector
 
 Least and greatest over the four locked corners (typical; slow process at 2.25 V and -20 C or
 85 C; fast process at 2.75 V and 85 C), from the `signoff run` in the clean-clone `.ci/run` of
-commit 5258c5e (25.8 minutes on eight cores). The amplifier core (lna_input_stage and
+commit b150c2d (54.6 minutes on eight cores, the iref_off bench among them), which gives every
+figure of the run of 5258c5e to the printed digit. The amplifier core (lna_input_stage and
 lna_output_stage) is drawn, and every bench simulates its extraction with wire resistance and
 capacitance, marked extracted (RC). The bias network, detector, multiplexer, level shifters and
 logic are simulated from their schematics, so rows that depend on them are marked schematic.
@@ -45,7 +46,7 @@ simulations of the same corner.
 | Largest VCE of any npn13G2 at 2.75 V, modes 00, 01, 10 | at most 1.5 V | 1.28 to 1.37 V (fast_hot) | extracted (RC) core, schematic bias | headroom |
 | Largest VCE at 2.75 V with IREF off, and with the pin open | at most 1.5 V | 0.69 V and 0.38 V worst | extracted (RC) core, schematic bias | headroom |
 | Largest VCE at power-up, 2.75 V (project row) | at most 1.5 V | 1.20 to 1.30 V (fast_hot) | extracted (RC) core, schematic bias | powerup |
-| Largest VCE at 2.75 V as IREF falls in 100 ns, comes back, and steps off in 1 ns, at -20 and 85 C with typical, slow and fast transistors (project row) | at most 1.5 V | 2.21 V (slow, -20 C) to 2.46 V (fast, 85 C): not met, pending | extracted (RC) core, schematic bias | iref_off (`signoff sim`, bias network of this revision) |
+| Largest VCE at 2.75 V as IREF falls in 100 ns, comes back, and steps off in 1 ns, at -20 and 85 C with typical, slow and fast transistors (project row) | at most 1.5 V | 2.21 V (slow, -20 C) to 2.46 V (fast, 85 C): not met, pending | extracted (RC) core, schematic bias | iref_off |
 | Base-collector forward voltage of Q3 and of the cascode Q4 under the tone at 2.25 V and -20 C (project rows) | at most 0.3 V | 0.267 and 0.270 V (slow_cold) | extracted (RC) core, schematic bias | headroom |
 | Test-pin prediction of S21 at 6 GHz | within 1.0 dB | 0 (tt, calibration) to 0.49 dB (slow_cold) | schematic test path | testmode |
 | Same, ten mismatch samples at tt | within 1.0 dB | 0.35 dB worst | schematic test path | testmode |
