@@ -16,7 +16,7 @@ DRAWN := lna_input_stage lna_output_stage
 GDS := $(DRAWN:%=build/gds/%.gds)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlist logic logic-flow layout extracted layout-png test pytest signoff iip3 iip3-sweep crossings rc-high calibrate ground clean
+.PHONY: all netlist logic logic-flow layout extracted layout-png test pytest signoff iip3 iip3-sweep crossings rc-high calibrate ground op-check clean
 
 all: netlist logic layout
 	$(PYTHON) scripts/summary.py $(CONFIG)
@@ -122,6 +122,14 @@ GROUND_INDUCTANCE := 20p,50p,100p,200p
 ground: netlist logic layout
 	signoff sim benches/outside_ci.toml ground --corner tt,fast_hot --at lgnd=$(GROUND_INDUCTANCE) \
 	  -j $(SIM_JOBS) --out build/signoff/ground
+
+# Whether the whole IP's operating point is found at ten supply and corner settings, with IREF and
+# without (doc/attempts/iref_removal.rst); BIAS=FILE swaps in an lna_bias netlist of that record
+op-check: netlist logic layout extracted
+	signoff sim signoff/uwb_lna.toml headroom --corner fast_hot --out build/op_check_run > build/op_check_run.log 2>&1 \
+	  || echo "signoff sim headroom gave no figures at fast_hot (build/op_check_run.log); its deck is used all the same"
+	python3 scripts/op_check.py build/op_check_run/spec/headroom/fast_hot $(if $(BIAS),--bias $(BIAS)) \
+	  --out build/op_check$(if $(BIAS),_$(basename $(notdir $(BIAS)))) -j $(SIM_JOBS)
 
 clean:
 	rm -rf build

@@ -6,7 +6,9 @@ falls in 100 ns with VCC at 2.75 V and stays off for 20 us, then comes back in 1
 1 ns and comes back (``iref_off`` bench, typical, slow and fast transistors at -20 and 85 C). The
 shipped bias network misses it. Each attempt below met the row or came near it, and each made
 ngspice's operating point of the whole IP fail at corners where it converged before. The
-attempts' figures come from the bench's first form, which brought IREF back in 1 ns.
+attempts' VCE figures come from ``signoff sim`` of the bench's first form (``benches/iref_off.sp``
+of commit 00d79a1, which brought IREF back in 1 ns), with each attempt's netlist in
+``build/xschem/lna_bias.spice``; no make target repeats them.
 
 The shipped circuit
 -------------------
@@ -24,17 +26,25 @@ it back in 10 ns.
 How the operating points were judged
 ------------------------------------
 
-The operating points below come from copies of the headroom bench's deck reduced to its ``op``
-and run by hand, with the kit's corner libraries set for ten cases: typical at 2.5 and 2.75 V
-and 27 C, typical at 2.75 V and -20 and 85 C, slow at 2.25 and 2.75 V and -20 and 85 C, and fast
-at 2.75 V and -20 and 85 C, each with IREF and with IREF at zero. They are not a project bench
-and not in CI. The bias network of this revision converges in all twenty. Every failure was
-ngspice's gmin stepping, then its source stepping and its transient operating point, ending on
-the self-heating limiter's NaN ("the temperature limiting function received NaN"), with the
-trouble reported at QDR1.
+``make op-check`` (outside CI) judges the operating points: ``scripts/op_check.py`` cuts the
+headroom bench's deck of a ``signoff sim`` run folder to its ``op`` and runs it with the kit's
+corner libraries at ten settings: typical at 2.5 and 2.75 V and 27 C, typical at 2.75 V and -20
+and 85 C, slow at 2.25 and 2.75 V and -20 and 85 C, and fast at 2.75 V and -20 and 85 C, each
+with IREF and with IREF at zero. ``make op-check BIAS=doc/attempts/iref_removal/NAME.spice``
+swaps in an attempt's bias network; those netlists are kept beside this record. The bias
+network of this revision converges in all twenty. Every failure was ngspice's gmin stepping,
+then its source stepping and its transient operating point, ending on the self-heating limiter's
+NaN ("the temperature limiting function received NaN"), with the trouble reported at QDR1. The
+counts below were first found by hand on the same decks. ``make op-check`` has been run on the
+shipped network (20 of 20), on attempt 1 (18 of 20, as by hand) and on attempt 2's 60u form (19
+of 20); the other attempts' counts are from the runs by hand and have not been repeated through
+it.
 
 Attempt 1: a static sense that turns the header off (commit 00d79a1)
 ----------------------------------------------------------------------
+
+Netlist: ``attempt1_static.spice``.
+
 
 MSEN, twice MG on half of RSS, sensed the IREF pin against a 75 k pull-up and tripped near half
 the reference. Three inverters drove MOFF, an hv PMOS from VCC to the header gate, and MDIS, an
@@ -49,9 +59,10 @@ reference to be judged against.
 
 Analysis: the same deck converges with MOFF removed, and with the self-heating of every npn13G2
 switched off (``selft=0``, a diagnostic only). Operating points with a shunt on every node
-(``rshunt``, standing in for the steps of gmin) show the path: with 10 k at fast, 85 C the sense
-reads "IREF lost" (the small first inverter holds LOST_N at only 0.88 V), MOFF holds the header
-gate at 2.64 V and VCCA is at zero, while with 30 k it reads "present" and VCCA is at 2.65 V. On
+(ngspice's ``rshunt``, standing in for the steps of gmin; runs by hand, not a committed deck)
+showed the path: with a heavy shunt at fast, 85 C the sense reads "IREF lost" (the small first
+inverter cannot hold LOST_N up), MOFF holds the header gate near VCC and VCCA is at zero, while
+with a lighter one it reads "present". On
 the way from one to the other the core goes from zero current to full current in one step, and
 the HBT's self-heating gives the NaN. Any PMOS that pulls the header gate to VCC is on at the
 start of the steps, where every gate sits near zero.
@@ -59,20 +70,26 @@ start of the steps, where every gate sits near zero.
 Attempt 2: the header gate pulled up from the driver's output
 -------------------------------------------------------------
 
+Netlists: ``attempt2_60u.spice``, ``attempt2_120u_37k5.spice``, ``attempt2_120u_mdis80.spice``.
+
+
 MOFF was fed from DISCH, the driver's output, and gated by LOST_N, so that it can only pull the
 header gate up while the sense reads "IREF lost"; the third inverter went and the first grew to
-12u/6u, so that LOST_N holds up against the shunts. With a 60u driver and a 60u MOFF, the fourteen
-operating points of the first seven settings converged, but the pull-up through two PMOS in series came late and the row
+12u/6u, so that LOST_N holds up against the shunts. With a 60u driver and a 60u MOFF, 19 of the
+twenty operating points converged (fast at 2.75 V and -20 C with IREF failed), but the pull-up
+through two PMOS in series came late and the row
 missed: 1.58 V at fast, -20 C, on the 1 ns step at 32 us. With 120u devices the row came to
 1.51 V (fast, -20 C); with the pull-up at 37.5 k and MSEN doubled it was met at 1.46 V, but the
 operating point then failed in four of the ten cases with IREF. With 120u devices, MDIS at 80u and
-the 75 k pull-up at half width, three of the twenty failed, typical at 2.5 V among them. There
-the shunts again show the sense reading "IREF lost" part of the way: at tt the IREF pin is at
-0.70 V with 300 k on every node, below its 0.95 V trip, while the pull-up already wins over the
-shunt, and at 1.14 V with 1 M.
+the 75 k pull-up at half width, three of the twenty failed, typical at 2.5 V among them. The
+same hand runs with shunts showed the sense reading "IREF lost" part of the way: the IREF pin
+reaches its 0.95 V trip only with light shunts, while the pull-up already wins over them.
 
 Attempt 3: no static action
 ---------------------------
+
+Netlists: ``attempt3_one_shot.spice``, ``attempt3_mirrored_pullup.spice``.
+
 
 MOFF's and MDIS's gates were coupled from the drivers through 3.75 pF, with 200 k to their off
 levels, so that the sense acts for about a microsecond when the reference goes and not at all in
